@@ -1,0 +1,42 @@
+# ============================================================================
+# Makefile  --  build, simulate and sign off the clock macro
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/simrot.toml
+CORNER  ?= tt
+BENCH   ?= osc
+
+.PHONY: all rtl netlists sim bench test check clean
+
+all: rtl
+
+# Trim search for the d_cosim benches
+rtl: build/rtl/trim_tester.vvp
+
+build/rtl/trim_tester.vvp: rtl/trim_sar.sv benches/trim_tester.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ benches/trim_tester.sv rtl/trim_sar.sv
+
+# Generated netlists
+netlists:
+	$(PYTHON) scripts/gen_rref_trim.py
+	$(PYTHON) scripts/gen_divider_ref.py
+
+# Free-running oscillator at the typical corner
+sim:
+	signoff sim $(CONFIG) osc --corner tt --samples 0 --out build/sim | grep -E "^osc tt:" \
+	  | tr ',' '\n' | grep -E "freq_khz|duty_pct|idd_ua"
+
+# One bench at one corner, while designing
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: rtl test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+# ============================================================================
+# post_osc.py  --  figures of the osc bench
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from simrot.measure import clock_edges, mean_between, read_wrdata, settled_clock  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wave = read_wrdata(folder / "osc.txt")
+    time, clock = wave["time"], wave["v(clk)"]
+    edges = clock_edges(time, clock, vdd)
+    frequency, duty = settled_clock(edges, periods=2)
+    rises = [t for t, rising in edges if rising]
+    idd = -mean_between(time, wave["i(vdd)"], rises[-3], rises[-1])
+
+    # plate lag and plate minimum over the settled periods
+    vc, vc1, vc2 = wave["v(xdut.vc)"], wave["v(xdut.xint.vc1)"], wave["v(xdut.xint.vc2)"]
+    lag, lowest = 0.0, float("inf")
+    settled = [(t, rising) for t, rising in edges if t >= rises[-3]]
+    for (start, rising), (stop, _) in zip(settled, settled[1:]):
+        ramp = (time > start + 0.5e-6) & (time < stop - 0.3e-6)
+        plate = vc2 if rising else vc1
+        lag = max(lag, float(abs(vc[ramp] - plate[ramp]).max()))
+        whole = (time >= start) & (time <= stop)
+        lowest = min(lowest, float(vc1[whole].min()), float(vc2[whole].min()))
+
+    print(f"freq_khz = {frequency / 1e3:.5f}")
+    print(f"duty_pct = {duty:.4f}")
+    print(f"idd_ua = {idd * 1e6:.5f}")
+    print(f"plate_lag_mv = {lag * 1e3:.4f}")
+    print(f"plate_min_mv = {lowest * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,20 @@
+* temp -- frequency from -40 to 105 C at codes 0 and 127
+* ============================================================================
+* temp.sp  --  temperature drift at a fixed code
+* ============================================================================
+
+.include benches/drivers.sp
+.include circuits/simrot_osc.sp
+.param supply = {vdd}
+.include benches/sweep_pair.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach celsius -40 -10 27 65 105
+  set temp = $celsius
+  tran 10n 150u 0 50n
+  wrdata temp_$celsius.txt v(clk0) v(clk127)
+  destroy all
+end
+.endc

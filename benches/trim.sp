@@ -1,0 +1,37 @@
+* trim -- the trim search closed around the macro
+* ============================================================================
+* trim.sp  --  frequency at the code that the search returns
+* ============================================================================
+
+.include benches/drivers.sp
+.include circuits/simrot_osc.sp
+
+VDD vdd 0 PWL(0 0 1u {vdd})
+VEN en_in 0 PWL(0 0 3u 0 3.002u {vdd})
+XDEN vdd 0 en_in en bench_driver
+
+* Tester reset and start
+VRST rst_in 0 PWL(0 0 0.5u 0 0.502u {vdd})
+VSTART start_in 0 PWL(0 0 20u 0 20.002u {vdd})
+
+* Search in Icarus
+AIN [rst_in start_in clk] [rst_d start_d osc_d] to_logic
+.model to_logic adc_bridge in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1e-10 fall_delay=1e-10
+ASAR [osc_d rst_d start_d] [c6 c5 c4 c3 c2 c1 c0 done_d] tester
+.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_tester.vvp"]
+AOUT [c0 c1 c2 c3 c4 c5 c6 done_d] [b0 b1 b2 b3 b4 b5 b6 done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+
+* Code onto the TRIM pins through real drivers
+XTRIM vdd 0 b0 b1 b2 b3 b4 b5 b6 t0 t1 t2 t3 t4 t5 t6 bench_trim
+XDUT vdd 0 en t0 t1 t2 t3 t4 t5 t6 clk simrot_osc
+CLOAD clk 0 50f
+
+.save v(clk) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 1.1m 0 50n
+wrdata trim.txt v(clk) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)
+.endc

@@ -1,0 +1,150 @@
+* ============================================================================
+* nonoverlap_gen.sp  --  ordered non-overlapping phase generator
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Gates
+* ----------------------------------------------------------------------------
+
+.subckt nonoverlap_gen_inv a y VDD VSS wn=0.15u wp=0.3u lenn=0.13u lenp=0.13u
+Xn y a VSS VSS sg13_lv_nmos w={wn} l={lenn} ng=1 as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}   $ minimum logic
+Xp y a VDD VDD sg13_lv_pmos w={wp} l={lenp} ng=1 as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}   $ twice nMOS, mobility
+.ends nonoverlap_gen_inv
+
+.subckt nonoverlap_gen_nand2 a b y VDD VSS
+Xna y  a mid VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u   $ stack of two
+Xnb mid b VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xpa y  a VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xpb y  b VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+.ends nonoverlap_gen_nand2
+
+.subckt nonoverlap_gen_nand3 a b c y VDD VSS
+Xna y   a mid1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.135p ad=0.135p ps=1.5u pd=1.5u   $ stack of three
+Xnb mid1 b mid2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.135p ad=0.135p ps=1.5u pd=1.5u
+Xnc mid2 c VSS  VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.135p ad=0.135p ps=1.5u pd=1.5u
+Xpa y   a VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xpb y   b VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xpc y   c VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+.ends nonoverlap_gen_nand3
+
+.subckt nonoverlap_gen_nor2 a b y VDD VSS
+Xna y   a VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xnb y   b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xpa y   a mid VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.18p  ad=0.18p  ps=1.8u pd=1.8u   $ stack of two
+Xpb mid b VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
+.ends nonoverlap_gen_nor2
+
+.subckt nonoverlap_gen_nor3 a b c y VDD VSS
+Xna y    a VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xnb y    b VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xnc y    c VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xpa y    a mid1 VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.27p  ad=0.27p  ps=2.4u pd=2.4u   $ stack of three
+Xpb mid1 b mid2 VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.27p  ad=0.27p  ps=2.4u pd=2.4u
+Xpc mid2 c VDD  VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.27p  ad=0.27p  ps=2.4u pd=2.4u
+.ends nonoverlap_gen_nor3
+
+* Inverting Schmitt trigger. The feedback devices set the hysteresis, so the
+* slow comparator edge gives one clean output edge.
+.subckt nonoverlap_gen_schmitt a y VDD VSS
+Xn1 xn  a VSS VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u   $ long, limits crowbar current
+Xn2 y   a xn  VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xn3 VDD y xn  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=1.2u pd=1.2u   $ hysteresis
+Xp1 xp  a VDD VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.09p  ad=0.09p  ps=1.2u pd=1.2u   $ long, limits crowbar current
+Xp2 y   a xp  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xp3 VSS y xp  VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.18p  ad=0.18p  ps=1.8u pd=1.8u   $ hysteresis
+Cy  y  VSS 2f  $ wire estimate
+Cxn xn VSS 1f  $ wire estimate
+Cxp xp VSS 1f  $ wire estimate
+.ends nonoverlap_gen_schmitt
+
+* Rising edge delayed, falling edge fast. Each stage has one long device on
+* the slow side only, so a short low pulse at the input resets the output at
+* once and never lets it through early.
+.subckt nonoverlap_gen_delay a y VDD VSS lenn=1u lenp=1u wcap=0.5u lcap=1u
+Xfall a  mid VDD VSS nonoverlap_gen_inv wn=0.15u wp=0.3u lenn={lenn}   lenp=0.13u
+Xcap  VSS mid VSS VSS sg13_lv_nmos w={wcap} l={lcap} ng=1 as={wcap*0.3u} ad={wcap*0.3u} ps={2*(wcap+0.3u)} pd={2*(wcap+0.3u)}   $ gate capacitor
+Xrise mid y   VDD VSS nonoverlap_gen_inv wn=0.3u  wp=0.15u lenn=0.13u lenp={lenp}
+.ends nonoverlap_gen_delay
+
+* ----------------------------------------------------------------------------
+* One phase
+* ----------------------------------------------------------------------------
+* GO high asks for the phase. STATE rises after the gap and falls with GO.
+* BUSY is high while any switch net of this phase is on.
+
+.subckt nonoverlap_gen_phase GO A AB S C CB STATE BUSY VDD VSS
+
+* gap
+Xgap   GO gapd VDD VSS nonoverlap_gen_delay lenn=5u lenp=5u wcap=1u lcap=3u
+Xstn   GO gapd staten VDD VSS nonoverlap_gen_nand2
+Xst    staten STATE VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u   $ drives three gates and CLK
+
+* VC-side pair
+Xena   STATE VDD enan VDD VSS nonoverlap_gen_nand2
+Xa     enan A   VDD VSS nonoverlap_gen_inv wn=0.6u  wp=1.2u   $ 20 fF
+Xabpre enan abd VDD VSS nonoverlap_gen_inv wn=0.15u wp=0.3u
+Xab    abd  AB  VDD VSS nonoverlap_gen_inv wn=0.6u  wp=1.2u   $ 20 fF
+
+* VSS-side switch
+Xdels  A delS VDD VSS nonoverlap_gen_delay lenn=2u lenp=2u wcap=0.5u lcap=1u
+Xens   STATE delS ensn VDD VSS nonoverlap_gen_nand2
+Xs     ensn S   VDD VSS nonoverlap_gen_inv wn=0.3u  wp=0.6u   $ 10 fF
+
+* chopper pair
+Xdelc  S delC VDD VSS nonoverlap_gen_delay lenn=2u lenp=2u wcap=0.5u lcap=1u
+Xenc   STATE delC encn VDD VSS nonoverlap_gen_nand2
+Xc     encn C   VDD VSS nonoverlap_gen_inv wn=0.3u  wp=0.6u   $ 5 fF
+Xcbpre encn cbd VDD VSS nonoverlap_gen_inv wn=0.15u wp=0.3u
+Xcb    cbd  CB  VDD VSS nonoverlap_gen_inv wn=0.3u  wp=0.6u   $ 5 fF
+
+* any switch net still on
+Xoff   A S C alloff VDD VSS nonoverlap_gen_nor3
+Xbusy  alloff AB CB BUSY VDD VSS nonoverlap_gen_nand3
+.ends nonoverlap_gen_phase
+
+* ----------------------------------------------------------------------------
+* Block
+* ----------------------------------------------------------------------------
+
+.subckt nonoverlap_gen VDD VSS EN READY CMP ENI P1A P1AB P1S P1C P1CB P2A P2AB P2S P2C P2CB RST CLK
+
+* comparator input
+Xcmps  CMP cmpn VDD VSS nonoverlap_gen_schmitt
+Xcmp   cmpn cmpq VDD VSS nonoverlap_gen_inv
+
+* run latch
+* It is gated by go1, the first node to fall when P1 ends, so RUN is frozen
+* a whole gap before any P2 net can rise and a late EN edge never cuts P2.
+Xenn   EN enn VDD VSS nonoverlap_gen_inv
+Xls    EN  go1 setn   VDD VSS nonoverlap_gen_nand2
+Xlr    enn go1 resetn VDD VSS nonoverlap_gen_nand2
+Xlq    setn   runn run  VDD VSS nonoverlap_gen_nand2
+Xlqn   resetn run  runn VDD VSS nonoverlap_gen_nand2
+
+* request
+Xreqn  cmpq READY run reqn VDD VSS nonoverlap_gen_nand3
+Xreq   reqn req VDD VSS nonoverlap_gen_inv
+
+* phase arbitration
+Xgo1   req  busy2 go1 VDD VSS nonoverlap_gen_nor2
+Xgo2   reqn busy1 go2 VDD VSS nonoverlap_gen_nor2
+Xph1   go1 P1A P1AB P1S P1C P1CB state1 busy1 VDD VSS nonoverlap_gen_phase
+Xph2   go2 P2A P2AB P2S P2C P2CB state2 busy2 VDD VSS nonoverlap_gen_phase
+
+* output buffers
+Xenib  run enib VDD VSS nonoverlap_gen_inv
+Xeni   enib ENI VDD VSS nonoverlap_gen_inv wn=0.6u wp=1.2u   $ 30 fF
+Xrstn  READY run rstd VDD VSS nonoverlap_gen_nand2
+Xrstb  rstd rstb VDD VSS nonoverlap_gen_inv
+Xrst   rstb RST  VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u  $ 10 fF
+Xclkb  state2 clkb VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u
+Xclk   clkb   CLK  VDD VSS nonoverlap_gen_inv wn=1u   wp=2u  $ 50 fF
+
+* wire loads
+Cgo1   go1    VSS 2f  $ wire estimate
+Cgo2   go2    VSS 2f  $ wire estimate
+Creq   req    VSS 2f  $ wire estimate
+Crun   run    VSS 2f  $ wire estimate
+Cst1   state1 VSS 3f  $ wire estimate
+Cst2   state2 VSS 3f  $ wire estimate
+.ends nonoverlap_gen

@@ -1,0 +1,136 @@
+// ============================================================================
+// trim_sar.sv  --  successive-approximation trim of the clock macro
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module trim_sar #(
+    parameter int unsigned TARGET_COUNT = 1000,  // 2 periods of 32 kHz at a 16 MHz reference
+    parameter int unsigned COUNT_BITS   = 12
+) (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       osc_clk,
+    output logic [6:0] code,
+    output logic       done
+);
+
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DECIDE, FINAL, DONE} state_t;
+
+    // Oscillator clock synchroniser
+    logic [2:0] osc_sync;
+    logic       osc_rise;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) osc_sync <= '0;
+        else        osc_sync <= {osc_sync[1:0], osc_clk};
+    end
+
+    assign osc_rise = osc_sync[1] & ~osc_sync[2];
+
+    // Search state
+    state_t                state;
+    logic [6:0]            result;
+    logic [6:0]            trial;
+    logic [2:0]            bit_index;
+    logic [1:0]            edges;
+    logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] count_low;   // count of code `result`
+    logic [COUNT_BITS-1:0] count_high;  // count of code `result + 1`
+    logic                  final_step;
+
+    function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] value);
+        return (value > TARGET_COUNT) ? value - TARGET_COUNT : TARGET_COUNT - value;
+    endfunction
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= IDLE;
+            result     <= '0;
+            trial      <= '0;
+            bit_index  <= '0;
+            edges      <= '0;
+            count      <= '0;
+            count_low  <= '0;
+            count_high <= '0;
+            final_step <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: if (start) begin
+                    result     <= '0;
+                    trial      <= 7'b100_0000;
+                    bit_index  <= 3'd6;
+                    final_step <= 1'b0;
+                    edges      <= '0;
+                    state      <= SETTLE;
+                end
+
+                // one oscillator period on the new code before counting
+                SETTLE: if (osc_rise) begin
+                    count <= '0;
+                    edges <= '0;
+                    state <= COUNT;
+                end
+
+                // reference cycles over two oscillator periods
+                COUNT: begin
+                    if (count != '1) count <= count + 1'b1;
+                    if (osc_rise) begin
+                        if (edges == 2'd1) begin
+                            if (final_step) state <= FINAL;
+                            else            state <= DECIDE;
+                        end
+                        edges <= edges + 1'b1;
+                    end
+                end
+
+                // keep the bit while the oscillator is still too fast
+                DECIDE: begin
+                    if (count < TARGET_COUNT) begin
+                        result    <= trial;
+                        count_low <= count;
+                    end else begin
+                        count_high <= count;
+                    end
+                    if (bit_index == 3'd0) begin
+                        // A plain search stops up to one step away, so the neighbour is measured too.
+                        final_step <= 1'b1;
+                        if (count < TARGET_COUNT) begin
+                            if (trial == 7'd127) state <= DONE;
+                            else begin
+                                trial <= trial + 1'b1;
+                                state <= SETTLE;
+                            end
+                        end else begin
+                            trial <= result;
+                            state <= SETTLE;
+                        end
+                    end else begin
+                        bit_index <= bit_index - 1'b1;
+                        trial     <= ((count < TARGET_COUNT) ? trial : result) | (7'd1 << (bit_index - 1'b1));
+                        state     <= SETTLE;
+                    end
+                end
+
+                // nearest of the two neighbouring codes
+                FINAL: begin
+                    if (trial == result) begin
+                        if (distance(count) > distance(count_high)) result <= trial + 1'b1;
+                    end else begin
+                        if (distance(count) < distance(count_low)) result <= trial;
+                    end
+                    state <= DONE;
+                end
+
+                DONE: if (!start) state <= IDLE;
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    assign code = (state == DONE || state == IDLE) ? result : trial;
+    assign done = (state == DONE);
+
+endmodule

@@ -1,0 +1,134 @@
+# ============================================================================
+# test_measure.py  --  known answers of the clock measurements
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from simrot.measure import (MeasureError, clock_edges, crossings, drift_percent, mean_between, read_wrdata,
+                            settled_clock, shortest_high, start_time)
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+
+
+def edges_of(name):
+    wave = read_wrdata(CASES / name)
+    return clock_edges(wave["time"], wave["v(clk)"], VDD)
+
+
+# Frequency and duty cycle
+
+def test_clock_frequency_and_duty():
+    frequency, duty = settled_clock(edges_of("clock_32k.txt"), periods=3)
+    assert frequency == pytest.approx(32e3, rel=1e-4)
+    assert duty == pytest.approx(40.0, abs=0.05)
+
+
+def test_too_few_periods_fail():
+    with pytest.raises(MeasureError):
+        settled_clock(edges_of("clock_32k.txt"), periods=10)
+
+
+def test_shortest_high_pulse():
+    assert shortest_high(edges_of("clock_32k.txt")) == pytest.approx(0.4 / 32e3, rel=1e-4)
+    edges = [(1e-6, True), (1.002e-6, False), (2e-6, True), (3e-6, False)]
+    assert shortest_high(edges) == pytest.approx(2e-9)
+    assert shortest_high(list(reversed(edges))[::-1]) == pytest.approx(2e-9)
+    assert math.isinf(shortest_high([(1e-6, True)]))
+
+
+def test_mean_between():
+    assert mean_between([0, 1, 2], [0, 2, 2], 0, 2) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        mean_between([0, 1, 2], [0, 2, 2], 0, 3)
+
+
+# Start-up
+
+def test_start_reports_second_edge_after_long_first_half():
+    edges = edges_of("start_first_long.txt")
+    half = 15.625e-6
+    assert start_time(0.0, 20e-6, edges) == pytest.approx(20e-6 + 2.05 * half, rel=1e-4)
+
+
+def test_start_reports_first_edge_of_clean_start():
+    half = 15.625e-6
+    times = [20e-6 + half * (k + 1) for k in range(12)]
+    edges = [(t, k % 2 == 0) for k, t in enumerate(times)]
+    assert start_time(5e-6, 20e-6, edges) == pytest.approx(15e-6 + half)
+
+
+def test_start_skips_a_long_later_half():
+    half = 15.625e-6
+    shape = [1.0, 1.025] + [1.0] * 12
+    times, t = [], 20e-6
+    for factor in shape:
+        t += factor * half
+        times.append(t)
+    edges = [(t, k % 2 == 0) for k, t in enumerate(times)]
+    assert start_time(0.0, 20e-6, edges) == pytest.approx(times[2])
+
+
+def test_start_holds_halves_to_their_own_settled_values():
+    low, high = 15e-6, 16e-6
+    times, t = [], 20e-6
+    for k in range(14):
+        t += low if k % 2 == 0 else high
+        times.append(t)
+    edges = [(t, k % 2 == 0) for k, t in enumerate(times)]
+    assert start_time(0.0, 20e-6, edges) == pytest.approx(times[0])
+    swapped = [(t, not rising) for t, rising in edges]
+    with pytest.raises(MeasureError):
+        start_time(0.0, 20e-6, swapped)
+
+
+def test_start_fails_on_missing_or_bad_input():
+    with pytest.raises(MeasureError):
+        start_time(0.0, 20e-6, [])
+    with pytest.raises(MeasureError):
+        start_time(0.0, 20e-6, [(30e-6, False), (40e-6, True)])
+    with pytest.raises(MeasureError):
+        start_time(0.0, 20e-6, [(30e-6, True), (40e-6, False)])
+
+
+# Drift
+
+def test_drift_picks_the_largest_change_in_either_order():
+    assert drift_percent({27: 32.0, -40: 32.32, 105: 31.84}, 27) == (pytest.approx(1.0), -40)
+    assert drift_percent({27: 32.0, -40: 31.84, 105: 32.32}, 27) == (pytest.approx(1.0), 105)
+    assert drift_percent({27: 32.0, -40: 31.68, 105: 32.16}, 27) == (pytest.approx(1.0), -40)
+
+
+def test_drift_catches_a_factor_of_two():
+    value, _ = drift_percent({1.2: 32.0, 1.32: 32.64}, 1.2)
+    assert value == pytest.approx(2.0)
+
+
+def test_drift_fails_without_reference_or_values():
+    with pytest.raises(MeasureError):
+        drift_percent({-40: 32.0, 105: 32.1}, 27)
+    with pytest.raises(MeasureError):
+        drift_percent({27: 32.0}, 27)
+    with pytest.raises(MeasureError):
+        drift_percent({27: 32.0, 105: float("nan")}, 27)
+
+
+# Files
+
+def test_missing_and_garbled_files_fail():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "absent.txt")
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "garbled.txt")
+
+
+def test_crossings_of_a_moving_level():
+    time = [0.0, 1.0, 2.0, 3.0]
+    value = [0.0, 0.0, 2.0, 2.0]
+    level = [0.5, 0.5, 1.5, 1.5]
+    assert crossings(time, value, level, True)[0] == pytest.approx(1.5)
+    assert len(crossings(time, value, level, False)) == 0
+    assert crossings(time, value, 0.5, True)[0] == pytest.approx(1.25)
