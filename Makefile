@@ -12,11 +12,11 @@ BENCH   ?= osc
 all: rtl
 
 # Trim search for the d_cosim benches
-rtl: build/rtl/trim_tester.vvp
+rtl: build/rtl/trim_sar.vvp
 
-build/rtl/trim_tester.vvp: rtl/trim_sar.sv benches/trim_tester.sv
+build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ benches/trim_tester.sv rtl/trim_sar.sv
+	iverilog -g2012 -Wall -o $@ rtl/trim_sar.sv
 
 # Generated netlists
 netlists:

@@ -157,6 +157,12 @@ Xr17 vrace en17 cmprs cmp17  readys clk17 p2a17 nonoverlap_race off={off17}
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
+* The 1 TOhm shunt on every node keeps the stack nodes of the gates from
+* floating with no conductance. Without it the transient stopped at a P1
+* turn-off with a timestep too small. It adds at most about 1 pA a node.
+
+.option rshunt=1e12
+
 * Every crossing time is preset to -1 s before its measure, so a missing
 * edge gives an absurd figure instead of an older value.
 

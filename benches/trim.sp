@@ -10,15 +10,16 @@ VDD vdd 0 PWL(0 0 1u {vdd})
 VEN en_in 0 PWL(0 0 3u 0 3.002u {vdd})
 XDEN vdd 0 en_in en bench_driver
 
-* Tester reset and start
+* Tester clock, reset and start
+VREF_CLK ref_in 0 PULSE(0 {vdd} 0 2n 2n 29.25n 62.5n)
 VRST rst_in 0 PWL(0 0 0.5u 0 0.502u {vdd})
 VSTART start_in 0 PWL(0 0 20u 0 20.002u {vdd})
 
 * Search in Icarus
-AIN [rst_in start_in clk] [rst_d start_d osc_d] to_logic
+AIN [ref_in rst_in start_in clk] [ref_d rst_d start_d osc_d] to_logic
 .model to_logic adc_bridge in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1e-10 fall_delay=1e-10
-ASAR [osc_d rst_d start_d] [c6 c5 c4 c3 c2 c1 c0 done_d] tester
-.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_tester.vvp"]
+ASAR [ref_d rst_d start_d osc_d] [c6 c5 c4 c3 c2 c1 c0 done_d] search
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
 AOUT [c0 c1 c2 c3 c4 c5 c6 done_d] [b0 b1 b2 b3 b4 b5 b6 done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 

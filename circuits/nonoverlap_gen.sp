@@ -43,20 +43,6 @@ Xpb mid1 b mid2 VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.27p  ad=0.27p  ps=2.4
 Xpc mid2 c VDD  VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1 as=0.27p  ad=0.27p  ps=2.4u pd=2.4u
 .ends nonoverlap_gen_nor3
 
-* Inverting Schmitt trigger. The feedback devices set the hysteresis, so the
-* slow comparator edge gives one clean output edge.
-.subckt nonoverlap_gen_schmitt a y VDD VSS
-Xn1 xn  a VSS VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u   $ long, limits crowbar current
-Xn2 y   a xn  VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u
-Xn3 VDD y xn  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.09p  ad=0.09p  ps=1.2u pd=1.2u   $ hysteresis
-Xp1 xp  a VDD VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.09p  ad=0.09p  ps=1.2u pd=1.2u   $ long, limits crowbar current
-Xp2 y   a xp  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
-Xp3 VSS y xp  VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.18p  ad=0.18p  ps=1.8u pd=1.8u   $ hysteresis
-Cy  y  VSS 2f  $ wire estimate
-Cxn xn VSS 1f  $ wire estimate
-Cxp xp VSS 1f  $ wire estimate
-.ends nonoverlap_gen_schmitt
-
 * Rising edge delayed, falling edge fast. Each stage has one long device on
 * the slow side only, so a short low pulse at the input resets the output at
 * once and never lets it through early.
@@ -109,7 +95,7 @@ Xbusy  alloff AB CB BUSY VDD VSS nonoverlap_gen_nand3
 .subckt nonoverlap_gen VDD VSS EN READY CMP ENI P1A P1AB P1S P1C P1CB P2A P2AB P2S P2C P2CB RST CLK
 
 * comparator input
-Xcmps  CMP cmpn VDD VSS nonoverlap_gen_schmitt
+Xcmps  CMP cmpn VDD VSS nonoverlap_gen_inv lenn=0.5u lenp=0.5u   $ long, limits crowbar on the slow edge
 Xcmp   cmpn cmpq VDD VSS nonoverlap_gen_inv
 
 * run latch
