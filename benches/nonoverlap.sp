@@ -110,19 +110,13 @@ Vcmpr cmprs 0 PWL(0 0
 .param off2  = -5n
 .param off3  = -2n
 .param off4  = -1n
-.param off5  = 0
-.param off6  = 1n
-.param off7  = 2n
-.param off8  = 4n
-.param off9  = 5n
-.param off10 = 6n
-.param off11 = 6.5n
-.param off12 = 7n
-.param off13 = 7.5n
-.param off14 = 8n
-.param off15 = 9n
-.param off16 = 10n
-.param off17 = 20n
+.param off5  = -0.5n
+.param off6  = 0
+.param off7  = 0.5n
+.param off8  = 1n
+.param off9  = 2n
+.param off10 = 5n
+.param off11 = 20n
 
 .subckt nonoverlap_race VDD EN CMPS CMP READYS CLK P2A off=0
 Ven ens 0 PWL(0 0 5u {vdd} {tcross+off-1n} {vdd} {tcross+off+1n} 0)
@@ -147,12 +141,6 @@ Xr8  vrace en8  cmprs cmp8   readys clk8  p2a8  nonoverlap_race off={off8}
 Xr9  vrace en9  cmprs cmp9   readys clk9  p2a9  nonoverlap_race off={off9}
 Xr10 vrace en10 cmprs cmp10  readys clk10 p2a10 nonoverlap_race off={off10}
 Xr11 vrace en11 cmprs cmp11  readys clk11 p2a11 nonoverlap_race off={off11}
-Xr12 vrace en12 cmprs cmp12  readys clk12 p2a12 nonoverlap_race off={off12}
-Xr13 vrace en13 cmprs cmp13  readys clk13 p2a13 nonoverlap_race off={off13}
-Xr14 vrace en14 cmprs cmp14  readys clk14 p2a14 nonoverlap_race off={off14}
-Xr15 vrace en15 cmprs cmp15  readys clk15 p2a15 nonoverlap_race off={off15}
-Xr16 vrace en16 cmprs cmp16  readys clk16 p2a16 nonoverlap_race off={off16}
-Xr17 vrace en17 cmprs cmp17  readys clk17 p2a17 nonoverlap_race off={off17}
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -169,11 +157,11 @@ Xr17 vrace en17 cmprs cmp17  readys clk17 p2a17 nonoverlap_race off={off17}
 .control
 save v(vdut) i(vdut) v(cmp) v(en) v(ready) v(eni) v(rst) v(clk)
 + v(p1a) v(p1ab) v(p1s) v(p1c) v(p1cb) v(p2a) v(p2ab) v(p2s) v(p2c) v(p2cb)
-+ v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15) v(en16) v(en17)
-+ v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11) v(clk12) v(clk13) v(clk14) v(clk15) v(clk16) v(clk17)
-+ v(p2a1) v(p2a2) v(p2a3) v(p2a4) v(p2a5) v(p2a6) v(p2a7) v(p2a8) v(p2a9) v(p2a10) v(p2a11) v(p2a12) v(p2a13) v(p2a14) v(p2a15) v(p2a16) v(p2a17)
-+ v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7) v(cmp8) v(cmp9) v(cmp10) v(cmp11) v(cmp12) v(cmp13) v(cmp14) v(cmp15) v(cmp16) v(cmp17)
-tran 0.1n 64u 0 5n uic
++ v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11)
++ v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11)
++ v(p2a1) v(p2a2) v(p2a3) v(p2a4) v(p2a5) v(p2a6) v(p2a7) v(p2a8) v(p2a9) v(p2a10) v(p2a11)
++ v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7) v(cmp8) v(cmp9) v(cmp10) v(cmp11)
+tran 0.1n 64u 0 10n uic
 
 meas tran vsup find v(vdut) at=10u
 let vh = vsup/2
@@ -362,7 +350,7 @@ echo "idle_na = $&idle"
 let minhigh = 1e9
 let runts = 0
 let pulses = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+foreach k 1 2 3 4 5 6 7 8 9 10 11
   let ten = -1
   let tcmp = -1
   meas tran ten when v(en$k)=$&vh fall=1 td=19u

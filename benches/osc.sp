@@ -27,7 +27,7 @@ CLOAD clk 0 50f
 .save v(clk) i(vdd) v(xdut.vc) v(xdut.xint.vc1) v(xdut.xint.vc2) v(xdut.rst)
 
 .control
-tran 10n 150u 0 50n
+tran 10n 150u 0 25n
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(clk) i(vdd) v(xdut.vc) v(xdut.xint.vc1) v(xdut.xint.vc2)

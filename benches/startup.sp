@@ -76,7 +76,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Start-up, stop cases held off
-tran 10n 200u 0 50n
+tran 10n 200u 0 25n
 wrdata startup.txt v(clka) v(clkb) v(ena) v(vddr) v(xa.rst) v(xb.rst)
 meas tran first_rise_a when v(clka)={vdd/2} rise=1
 
@@ -85,6 +85,6 @@ let stop_time = first_rise_a + 25u
 alterparam first_rise = $&first_rise_a
 alterparam stopping = 1
 reset
-tran 10n $&stop_time 0 50n
+tran 10n $&stop_time 0 25n
 wrdata stop.txt v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9)
 .endc

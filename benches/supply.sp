@@ -14,7 +14,7 @@ set wr_vecnames
 foreach volts 1.08 1.2 1.32
   alterparam supply = $volts
   reset
-  tran 10n 150u 0 50n
+  tran 10n 150u 0 25n
   wrdata supply_$volts.txt v(clk0) v(clk127)
   destroy all
 end

@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 foreach celsius -40 -10 27 65 105
   set temp = $celsius
-  tran 10n 150u 0 50n
+  tran 10n 150u 0 25n
   wrdata temp_$celsius.txt v(clk0) v(clk127)
   destroy all
 end

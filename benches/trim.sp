@@ -33,6 +33,6 @@ CLOAD clk 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 1.1m 0 50n
+tran 10n 1.1m 0 25n
 wrdata trim.txt v(clk) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)
 .endc
