@@ -103,3 +103,40 @@ that printed them, in the form BENCH at CORNER.
      - nonoverlap_gen drives P1A/P1AB, P1S, P1C/P1CB and the same for P2,
        and the integrator and comparator take those ports.
      - Rows phase_order_as and phase_order_sc on the nonoverlap bench.
+
+2 Figures of the review
+=======================
+
+The review's own figures are printed by the benches and carry no row of
+their own. They are listed below with the run that printed them, from
+signoff sim of the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 20 30
+
+   * - Case
+     - Figure
+     - Value
+     - Run
+   * - R1
+     - Largest VC to plate difference on the ramp (plate_lag_mv), target
+       under 2 mV
+     - 2.94 mV, over target
+     - osc at ss_cold
+   * - R1
+     - The same at the other corners
+     - 0.22 mV, 0.13 mV
+     - osc at tt, osc at ff_hot
+   * - R2
+     - Lowest plate voltage during a flip (plate_min_mv), limit -200 mV
+     - -7.2 mV
+     - osc at ss_cold
+   * - R3
+     - Comparator delay on the real ramp
+     - 100 ns, 97 ns, 89 ns
+     - comparator at tt, ss_cold, ff_hot
+   * - R8
+     - Leakage leaving VC in P1 (vc_leak_na), budget 0.8 nA
+     - 13.5 nA, over budget
+     - leak at ff_hot

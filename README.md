@@ -50,7 +50,27 @@ The macro's pins are listed below.
 
 ## 3 Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/simrot.toml` on the schematic netlists (no layout is drawn yet), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The last line of that run is SIGNOFF OPEN once the open items are listed, and nothing is signed off. Rows marked open are in signoff/pending with their reason.
+
+| Row | Limit | Result | Corner of the worst value |
+|---|---|---|---|
+| run_typical, frequency at code 58 | 31.04 to 32.96 kHz | 32.06 kHz, met | tt |
+| run_corners, frequency at code 58 | 20 to 45 kHz | 26.30 to 39.61 kHz, met | ss_cold, ff_hot |
+| duty | 45 to 55 % | 50.02 to 50.05 %, met | ff_hot |
+| supply_current | 4 uA | 1.756 uA, met | tt |
+| supply_current_low (stretch) | 2 uA | 1.756 uA, met | tt |
+| comparator_delay | 156 ns | 89 to 100 ns, met | tt |
+| bias_start | 10 us | 1.97 to 2.64 us, met | ss_cold |
+| jitter (stretch, estimate from .noise) | 0.1 % rms | 0.028 to 0.031 %, met | ff_hot |
+| duty_mismatch, 16 samples a corner | 45 to 55 % | 48.9 to 51.2 % in the 22 samples that ran, open | tt, ss_cold, ff_hot |
+| trim_freq | 31.84 to 32.16 kHz | not measured, open | tt |
+| temp_drift | 2 % | not measured, open | all |
+| supply_drift | 0.5 % | not measured, open | all |
+| start_time | 40 us | not measured, open | all |
+| model_range, model_trim, model_agree | | model not built, open | |
+| rtl_bench, rtl_reset, flow_setup, flow_hold, flow_route | | not built, open | |
+
+The runs that are not measured stop in ngspice with "timestep too small" at a flip of the integrator. The cause is traced to the gate-current part of the kit's MOSFET model in the design notes, section 1.1. The design review's own figures (plate lag, plate minimum, leakage on VC) are listed in the design review, section 2. Area is not reported, because the core is not drawn yet.
 
 ## 4 Use
 
