@@ -140,3 +140,17 @@ signoff sim of the schematic netlists.
      - Leakage leaving VC in P1 (vc_leak_na), budget 0.8 nA
      - 13.5 nA, over budget
      - leak at ff_hot
+   * - C1
+     - Shortest CLK high pulse over eleven EN race copies, EN falling from
+       -20 to +20 ns about the trip; copies with no pulse stay stopped
+     - 2986 ns and 2991 ns, no runt
+     - nonoverlap at tt and ff_hot; the run at ss_cold stops in ngspice
+   * - C2
+     - Order of closing, VC side to VSS side and VSS side to chopper
+       (order_as_ns, order_sc_ns)
+     - 1.89 and 1.88 ns, 1.90 and 1.90 ns
+     - nonoverlap at tt and ff_hot; the run at ss_cold stops in ngspice
+
+The startup bench, which holds the row no_runt, and the run of the
+nonoverlap bench at ss_cold stop with "timestep too small" in ngspice, so
+those rows stay open in the list of open items.

@@ -44,7 +44,7 @@ The macro's pins are listed below.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| EN | input | high runs the oscillator; a falling EN stops it at the end of the next P2 half-cycle, so CLK never gives a short pulse |
+| EN | input | high runs the oscillator; low stops it in P1, at once when EN falls in P1 and at the end of the running P2 half-cycle when it falls in P2 or in the gap before it, so CLK never gives a short pulse |
 | T0 to T6 | input | static trim code TRIM[6:0], T0 the LSB; a higher code is more resistance and a lower frequency; nominal code 58 |
 | CLK | output | high during P2, drives 50 fF |
 
