@@ -7,7 +7,7 @@ CONFIG  := signoff/simrot.toml
 CORNER  ?= tt
 BENCH   ?= osc
 
-.PHONY: all rtl netlists sim bench test check clean
+.PHONY: all rtl netlists sim plot bench test check clean
 
 all: rtl
 
@@ -27,6 +27,12 @@ netlists:
 sim:
 	signoff sim $(CONFIG) osc --corner tt --samples 0 --out build/sim | grep -E "^osc tt:" \
 	  | tr ',' '\n' | grep -E "freq_khz|duty_pct|idd_ua"
+
+# Datasheet plot of the osc bench at tt (needs matplotlib)
+plot:
+	signoff sim $(CONFIG) osc --corner tt --samples 0 --out build/plot
+	$(PYTHON) scripts/plot_osc.py build/plot/spec/osc/tt/osc.txt doc/osc_tt.png \
+	  "osc bench at tt, code 58, schematic (signoff run)"
 
 # One bench at one corner, while designing
 bench: rtl
