@@ -20,3 +20,15 @@ XD4 VDD VSS B4 T4 bench_driver
 XD5 VDD VSS B5 T5 bench_driver
 XD6 VDD VSS B6 T6 bench_driver
 .ends bench_trim
+
+* Trim word of a given code on the seven TRIM pins, T0 the LSB
+.subckt bench_word VDD VSS T0 T1 T2 T3 T4 T5 T6 code=0
+EB0 b0 VSS VDD VSS {code - 2*floor(code/2)}
+EB1 b1 VSS VDD VSS {floor(code/2) - 2*floor(code/4)}
+EB2 b2 VSS VDD VSS {floor(code/4) - 2*floor(code/8)}
+EB3 b3 VSS VDD VSS {floor(code/8) - 2*floor(code/16)}
+EB4 b4 VSS VDD VSS {floor(code/16) - 2*floor(code/32)}
+EB5 b5 VSS VDD VSS {floor(code/32) - 2*floor(code/64)}
+EB6 b6 VSS VDD VSS {floor(code/64) - 2*floor(code/128)}
+XTRIM VDD VSS b0 b1 b2 b3 b4 b5 b6 T0 T1 T2 T3 T4 T5 T6 bench_trim
+.ends bench_word

@@ -11,14 +11,7 @@
 VDD vdd 0 PWL(0 0 1u {vdd})
 VEN en_in 0 PWL(0 0 3u 0 3.002u {vdd})
 XDEN vdd 0 en_in en bench_driver
-EB0 b0 0 vdd 0 {bit0}
-EB1 b1 0 vdd 0 {bit1}
-EB2 b2 0 vdd 0 {bit2}
-EB3 b3 0 vdd 0 {bit3}
-EB4 b4 0 vdd 0 {bit4}
-EB5 b5 0 vdd 0 {bit5}
-EB6 b6 0 vdd 0 {bit6}
-XTRIM vdd 0 b0 b1 b2 b3 b4 b5 b6 t0 t1 t2 t3 t4 t5 t6 bench_trim
+XWORD vdd 0 t0 t1 t2 t3 t4 t5 t6 bench_word code={code}
 
 * Macro and its load
 XDUT vdd 0 en t0 t1 t2 t3 t4 t5 t6 clk simrot_osc

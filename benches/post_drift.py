@@ -26,10 +26,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     frequencies = {code: {} for code in CODES}
     for condition in conditions:
-        wave = read_wrdata(folder / f"{bench}_{condition}.txt")
         level = float(condition) if bench == "supply" else vdd
         for code in CODES:
-            edges = clock_edges(wave["time"], wave[f"v(clk{code})"], level)
+            wave = read_wrdata(folder / f"{bench}_{condition}_code{code}.txt")
+            edges = clock_edges(wave["time"], wave["v(clk)"], level)
             frequencies[code][condition] = settled_clock(edges, periods=2)[0]
 
     worst = 0.0

@@ -9,9 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from simrot.measure import MeasureError, clock_edges, crossings, read_wrdata, shortest_high, start_time  # noqa: E402
+from simrot.measure import (MeasureError, clock_edges, crossings, read_wrdata, reset_release,  # noqa: E402
+                            shortest_high, start_time)
 
-STOP_CASES = 9
+STOP_OFFSETS = ("-40n", "-25n", "-15n", "-10n", "-6n", "-3n", "0", "5n", "5u")  # as in the deck
 
 
 def first(times, what):
@@ -23,24 +24,29 @@ def first(times, what):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    wave = read_wrdata(folder / "startup.txt")
-    time = wave["time"]
-
     # EN step
-    enable = first(crossings(time, wave["v(ena)"], vdd / 2, True), "EN rise")
-    release = first(crossings(time, wave["v(xa.rst)"], vdd / 2, False), "reset release after the EN step")
-    start_en = start_time(enable, release, clock_edges(time, wave["v(clka)"], vdd))
+    wave = read_wrdata(folder / "startup_a.txt")
+    time = wave["time"]
+    enable = first(crossings(time, wave["v(en)"], vdd / 2, True), "EN rise")
+    edges = clock_edges(time, wave["v(clk)"], vdd)
+    release = reset_release(time, wave["v(xdut.rst)"], vdd / 2, first([t for t, _ in edges], "clock edge"))
+    start_en = start_time(enable, release, edges)
 
-    # supply ramp, enable counted from 1.08 V
-    enable = first(crossings(time, wave["v(vddr)"], 1.08, True), "supply reaching 1.08 V")
-    release = first(crossings(time, wave["v(xb.rst)"], wave["v(vddr)"] / 2, False), "reset release on the ramp")
-    start_ramp = start_time(enable, release, clock_edges(time, wave["v(clkb)"], vdd))
+    # supply ramp, enable counted from 1.08 V, or from 99.9 % of a corner
+    # supply that ends at 1.08 V, which the ramp only touches at its end
+    wave = read_wrdata(folder / "startup_b.txt")
+    time = wave["time"]
+    present = min(1.08, 0.999 * vdd)
+    enable = first(crossings(time, wave["v(vdd)"], present, True), "supply reaching 1.08 V")
+    edges = clock_edges(time, wave["v(clk)"], vdd)
+    release = reset_release(time, wave["v(xdut.rst)"], wave["v(vdd)"] / 2, first([t for t, _ in edges], "clock edge"))
+    start_ramp = start_time(enable, release, edges)
 
     # EN falling across the first trip and in P2
-    stop = read_wrdata(folder / "stop.txt")
     shortest, stopped = float("inf"), 0
-    for case in range(1, STOP_CASES + 1):
-        edges = clock_edges(stop["time"], stop[f"v(clk{case})"], vdd)
+    for offset in STOP_OFFSETS:
+        stop = read_wrdata(folder / f"stop_{offset}.txt")
+        edges = clock_edges(stop["time"], stop["v(clk)"], vdd)
         shortest = min(shortest, shortest_high(edges))
         stopped += len(edges) <= 2 and (not edges or not edges[-1][1])
 

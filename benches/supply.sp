@@ -6,16 +6,19 @@
 .include benches/drivers.sp
 .include circuits/simrot_osc.sp
 .param supply = 1.2
-.include benches/sweep_pair.sp
+.include benches/sweep_macro.sp
 
 .control
 set wr_singlescale
 set wr_vecnames
 foreach volts 1.08 1.2 1.32
-  alterparam supply = $volts
-  reset
-  tran 10n 150u 0 25n
-  wrdata supply_$volts.txt v(clk0) v(clk127)
-  destroy all
+  foreach word 0 127
+    alterparam supply = $volts
+    alterparam code = $word
+    reset
+    tran 10n 150u 0 25n
+    wrdata supply_{$volts}_code{$word}.txt v(clk)
+    destroy all
+  end
 end
 .endc

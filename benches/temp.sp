@@ -6,15 +6,19 @@
 .include benches/drivers.sp
 .include circuits/simrot_osc.sp
 .param supply = {vdd}
-.include benches/sweep_pair.sp
+.include benches/sweep_macro.sp
 
 .control
 set wr_singlescale
 set wr_vecnames
 foreach celsius -40 -10 27 65 105
-  set temp = $celsius
-  tran 10n 150u 0 25n
-  wrdata temp_$celsius.txt v(clk0) v(clk127)
-  destroy all
+  foreach word 0 127
+    alterparam code = $word
+    reset
+    set temp = $celsius
+    tran 10n 150u 0 25n
+    wrdata temp_{$celsius}_code{$word}.txt v(clk)
+    destroy all
+  end
 end
 .endc

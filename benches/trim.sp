@@ -11,7 +11,10 @@ VEN en_in 0 PWL(0 0 3u 0 3.002u {vdd})
 XDEN vdd 0 en_in en bench_driver
 
 * Tester clock, reset and start
-VREF_CLK ref_in 0 PULSE(0 {vdd} 0 2n 2n 29.25n 62.5n)
+* The 16 MHz tester clock is a sine that the bridge squares at 30 and 70 %
+* of VDD. It sets no breakpoints, so the macro is not stepped at each clock
+* edge, and the largest step of 10 ns samples each half-cycle at least twice.
+VREF_CLK ref_in 0 SIN({vdd/2} {vdd/2} 16MEG)
 VRST rst_in 0 PWL(0 0 0.5u 0 0.502u {vdd})
 VSTART start_in 0 PWL(0 0 20u 0 20.002u {vdd})
 
@@ -33,6 +36,6 @@ CLOAD clk 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 1.1m 0 25n
+tran 10n 1.1m 0 10n
 wrdata trim.txt v(clk) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)
 .endc

@@ -116,6 +116,19 @@ def mean_between(time, value, start, stop):
 # Start-up
 # ----------------------------------------------------------------------------
 
+def reset_release(time, reset, level, first_edge):
+    """Time of the last fall of the reset through level (a number or a waveform) before the first clock edge.
+
+    On a supply ramp the reset and a level that scales with the supply both start at 0 V, so the
+    record can hold spurious crossings near the start; the release is the fall that the first
+    half-cycle starts from."""
+    falls = crossings(time, reset, level, False)
+    falls = falls[falls < first_edge]
+    if len(falls) == 0:
+        raise MeasureError("no release of the reset before the first clock edge")
+    return float(falls[-1])
+
+
 def start_time(enable, release, edges, tolerance=0.02, settled=4):
     """Seconds from enable to the first clock edge from which every half-period and period lies within tolerance.
 

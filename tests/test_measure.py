@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from simrot.measure import (MeasureError, clock_edges, crossings, drift_percent, mean_between, read_wrdata,
-                            settled_clock, shortest_high, start_time)
+                            reset_release, settled_clock, shortest_high, start_time)
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -92,6 +92,27 @@ def test_start_fails_on_missing_or_bad_input():
         start_time(0.0, 20e-6, [(30e-6, False), (40e-6, True)])
     with pytest.raises(MeasureError):
         start_time(0.0, 20e-6, [(30e-6, True), (40e-6, False)])
+
+
+def test_release_is_the_last_fall_before_the_first_edge():
+    # supply ramps 0 to 1.2 V in 10 us; reset follows it up, dips at 0.5 us, falls at 15 us, and
+    # pulses again at 40 us, after the first clock edge at 31 us
+    time = [0.0, 0.4e-6, 0.5e-6, 0.6e-6, 10e-6, 15e-6, 15.1e-6, 40e-6, 40.1e-6, 41e-6, 41.1e-6]
+    supply = [min(t / 10e-6, 1.0) * VDD for t in time]
+    reset = [0.0, 0.048, 0.0, 0.072, 1.2, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0]
+    half = [v / 2 for v in supply]
+    assert reset_release(time, reset, half, 31e-6) == pytest.approx(15.05e-6)
+    assert reset_release(time, reset, VDD / 2, 31e-6) == pytest.approx(15.05e-6)
+    assert reset_release(time, reset, half, 50e-6) == pytest.approx(41.05e-6)
+
+
+def test_release_fails_without_a_fall_before_the_first_edge():
+    time = [0.0, 10e-6, 20e-6, 20.1e-6]
+    reset = [0.0, 1.2, 1.2, 0.0]
+    with pytest.raises(MeasureError):
+        reset_release(time, reset, VDD / 2, 15e-6)
+    with pytest.raises(MeasureError):
+        reset_release(time, [0.0] * 4, VDD / 2, 30e-6)
 
 
 # Drift
