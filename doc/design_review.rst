@@ -57,7 +57,7 @@ that printed them, in the form BENCH at CORNER.
      - READY from beta_bias holds RST and P1 until the bias has settled.
        start_us counts to the first edge from which every half-period and
        period is within 2 %, with the first half-period starting at the
-       release of RST.
+       release of RST, its last fall before the first clock edge.
      - Row start_time with the EN step and the supply ramp at every corner;
        the measurement's test of a first half-period 5 % long.
    * - R6
@@ -143,14 +143,27 @@ signoff sim of the schematic netlists.
    * - C1
      - Shortest CLK high pulse over eleven EN race copies, EN falling from
        -20 to +20 ns about the trip; copies with no pulse stay stopped
-     - 2986 ns and 2991 ns, no runt
-     - nonoverlap at tt and ff_hot; the run at ss_cold stops in ngspice
+     - 2986 ns, 2991 ns and 2989 ns, no runt
+     - nonoverlap at tt, ff_hot and ss_cold
+   * - C1
+     - Shortest CLK high pulse of the macro with EN falling at nine offsets
+       from 40 ns before to 5 us after the first trip (clk_min_high_ns);
+       every case stopped
+     - 15613 ns, 19021 ns, 12634 ns
+     - startup at tt, ss_cold and ff_hot
    * - C2
      - Order of closing, VC side to VSS side and VSS side to chopper
        (order_as_ns, order_sc_ns)
-     - 1.89 and 1.88 ns, 1.90 and 1.90 ns
-     - nonoverlap at tt and ff_hot; the run at ss_cold stops in ngspice
+     - 1.89 and 1.88 ns, 1.90 and 1.90 ns, 2.23 and 2.23 ns
+     - nonoverlap at tt, ff_hot and ss_cold
 
-The startup bench, which holds the row no_runt, and the run of the
-nonoverlap bench at ss_cold stop with "timestep too small" in ngspice, so
-those rows stay open in the list of open items.
+The nonoverlap runs at tt and ff_hot were made before the charge
+tolerance of the sign-off options was set; the startup runs and the
+nonoverlap run at ss_cold were made with it.
+
+A runt of another cause than C1 was found by the temperature bench: at
+-40 C in the ff process, on the slowest ramp (code 127), a second CLK
+pulse of about 1 ns follows each falling edge, because the kick of the P1
+chopper lifts a comparator output that is still near the input threshold
+of nonoverlap_gen. It is not fixed in this cut; the row temp_drift stays
+open at ff_hot, and the design notes give the cause and the fix to take.
