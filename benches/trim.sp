@@ -20,7 +20,7 @@ VSTART start_in 0 PWL(0 0 20u 0 20.002u {vdd})
 
 * Search in Icarus
 AIN [ref_in rst_in start_in clk] [ref_d rst_d start_d osc_d] to_logic
-.model to_logic adc_bridge in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1e-10 fall_delay=1e-10
+.model to_logic adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-10 fall_delay=1e-10
 ASAR [ref_d rst_d start_d osc_d] [c6 c5 c4 c3 c2 c1 c0 done_d] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
 AOUT [c0 c1 c2 c3 c4 c5 c6 done_d] [b0 b1 b2 b3 b4 b5 b6 done] to_analog
