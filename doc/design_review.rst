@@ -108,8 +108,8 @@ that printed them, in the form BENCH at CORNER.
 =======================
 
 The review's own figures are printed by the benches and carry no row of
-their own. They are listed below with the run that printed them, from
-signoff sim of the schematic netlists.
+their own. They are listed below with the run that printed them, on the
+schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -130,11 +130,11 @@ signoff sim of the schematic netlists.
      - osc at tt, osc at ff_hot
    * - R2
      - Lowest plate voltage during a flip (plate_min_mv), limit -200 mV
-     - -7.2 mV
+     - -7.5 mV
      - osc at ss_cold
    * - R3
      - Comparator delay on the real ramp
-     - 100 ns, 97 ns, 89 ns
+     - 101 ns, 97 ns, 89 ns
      - comparator at tt, ss_cold, ff_hot
    * - R8
      - Leakage leaving VC in P1 (vc_leak_na), budget 0.8 nA
@@ -143,7 +143,7 @@ signoff sim of the schematic netlists.
    * - C1
      - Shortest CLK high pulse over eleven EN race copies, EN falling from
        -20 to +20 ns about the trip; copies with no pulse stay stopped
-     - 2986 ns, 2991 ns and 2989 ns, no runt
+     - 2992 ns, 2991 ns and 2989 ns, no runt
      - nonoverlap at tt, ff_hot and ss_cold
    * - C1
      - Shortest CLK high pulse of the macro with EN falling at nine offsets
@@ -154,12 +154,12 @@ signoff sim of the schematic netlists.
    * - C2
      - Order of closing, VC side to VSS side and VSS side to chopper
        (order_as_ns, order_sc_ns)
-     - 1.89 and 1.88 ns, 1.90 and 1.90 ns, 2.23 and 2.23 ns
+     - 1.89 and 1.89 ns, 1.92 and 1.90 ns, 2.23 and 2.23 ns
      - nonoverlap at tt, ff_hot and ss_cold
 
-The nonoverlap runs at tt and ff_hot were made before the charge
-tolerance of the sign-off options was set; the startup runs and the
-nonoverlap run at ss_cold were made with it.
+The leak figure is from a signoff sim run of the leak bench at ff_hot,
+which the whole sign-off run leaves out because no row uses it. The other
+figures above are from the benches' runs in the whole sign-off run of CI.
 
 A runt of another cause than C1 was found by the temperature bench: at
 -40 C in the ff process, on the slowest ramp (code 127), a second CLK
