@@ -21,26 +21,28 @@ def first(times, what):
     return float(times[0])
 
 
+def start_of_case(wave, enable, reset_level, vdd):
+    """start_us of one start-up case: enable to the first settled edge, from the release of RST."""
+    time = wave["time"]
+    edges = clock_edges(time, wave["v(clk)"], vdd)
+    release = reset_release(time, wave["v(xdut.rst)"], reset_level, first([t for t, _ in edges], "clock edge"))
+    return start_time(enable, release, edges)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     # EN step
     wave = read_wrdata(folder / "startup_a.txt")
-    time = wave["time"]
-    enable = first(crossings(time, wave["v(en)"], vdd / 2, True), "EN rise")
-    edges = clock_edges(time, wave["v(clk)"], vdd)
-    release = reset_release(time, wave["v(xdut.rst)"], vdd / 2, first([t for t, _ in edges], "clock edge"))
-    start_en = start_time(enable, release, edges)
+    enable = first(crossings(wave["time"], wave["v(en)"], vdd / 2, True), "EN rise")
+    start_en = start_of_case(wave, enable, vdd / 2, vdd)
 
     # supply ramp, enable counted from 1.08 V, or from 99.9 % of a corner
     # supply that ends at 1.08 V, which the ramp only touches at its end
     wave = read_wrdata(folder / "startup_b.txt")
-    time = wave["time"]
     present = min(1.08, 0.999 * vdd)
-    enable = first(crossings(time, wave["v(vdd)"], present, True), "supply reaching 1.08 V")
-    edges = clock_edges(time, wave["v(clk)"], vdd)
-    release = reset_release(time, wave["v(xdut.rst)"], wave["v(vdd)"] / 2, first([t for t, _ in edges], "clock edge"))
-    start_ramp = start_time(enable, release, edges)
+    enable = first(crossings(wave["time"], wave["v(vdd)"], present, True), "supply reaching 1.08 V")
+    start_ramp = start_of_case(wave, enable, wave["v(vdd)"] / 2, vdd)
 
     # EN falling across the first trip and in P2
     shortest, stopped = float("inf"), 0

@@ -11,15 +11,17 @@ VEN en_in 0 PWL(0 0 3u 0 3.002u {vdd})
 XDEN vdd 0 en_in en bench_driver
 
 * Tester clock, reset and start
-* The 16 MHz tester clock is a sine that the bridge squares at 30 and 70 %
-* of VDD. It sets no breakpoints, so the macro is not stepped at each clock
-* edge, and the largest step of 10 ns samples each half-cycle at least twice.
+* The 16 MHz tester clock is a sine that the bridge squares at VDD/2. It
+* sets no breakpoints, so the macro is not stepped at each clock edge, and
+* the largest step of 10 ns samples each half-cycle at least twice.
 VREF_CLK ref_in 0 SIN({vdd/2} {vdd/2} 16MEG)
 VRST rst_in 0 PWL(0 0 0.5u 0 0.502u {vdd})
 VSTART start_in 0 PWL(0 0 20u 0 20.002u {vdd})
 
 * Search in Icarus
 AIN [ref_in rst_in start_in clk] [ref_d rst_d start_d osc_d] to_logic
+* One threshold: between two thresholds the bridge gives an unknown state,
+* and 0 to x and x to 1 are two posedges in trim_sar.
 .model to_logic adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-10 fall_delay=1e-10
 ASAR [ref_d rst_d start_d osc_d] [c6 c5 c4 c3 c2 c1 c0 done_d] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
