@@ -8,7 +8,7 @@
 
 VDD vdd 0 PWL(0 0 1u {vdd})
 EON on 0 vdd 0 1
-XINT vdd 0 on 0 on 0 vdd 0 0 vc rotating_integrator
+XINT vdd 0 on 0 on 0 vdd 0 0 0 vc rotating_integrator
 VHOLD vhold 0 {0.632*vdd}
 VPROBE vhold vc 0
 

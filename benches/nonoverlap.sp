@@ -89,7 +89,7 @@ Ccmp   cmp    0 10f
 * Block under test
 * ----------------------------------------------------------------------------
 
-Xdut vdut 0 en ready cmp eni p1a p1ab p1s p1c p1cb p2a p2ab p2s p2c p2cb rst clk nonoverlap_gen
+Xdut vdut 0 en ready cmp eni p1a p1ab p1s p1c p1cb p2a p2ab p2s p2c p2cb rst enr clk nonoverlap_gen
 Xload eni p1a p1ab p1s p1c p1cb p2a p2ab p2s p2c p2cb rst clk vdut 0 nonoverlap_loads
 
 * ----------------------------------------------------------------------------
@@ -126,7 +126,7 @@ Xready READYS ready VDD nonoverlap_drive
 Cready ready 0 5f
 Rcmp CMPS CMP 100k
 Ccmp CMP 0 10f
-Xdut VDD 0 EN ready CMP eni p1a p1ab p1s p1c p1cb P2A p2ab p2s p2c p2cb rst CLK nonoverlap_gen
+Xdut VDD 0 EN ready CMP eni p1a p1ab p1s p1c p1cb P2A p2ab p2s p2c p2cb rst enr CLK nonoverlap_gen
 Xload eni p1a p1ab p1s p1c p1cb P2A p2ab p2s p2c p2cb rst CLK VDD 0 nonoverlap_loads
 .ends nonoverlap_race
 

@@ -92,7 +92,7 @@ Xbusy  alloff AB CB BUSY VDD VSS nonoverlap_gen_nand3
 * Block
 * ----------------------------------------------------------------------------
 
-.subckt nonoverlap_gen VDD VSS EN READY CMP ENI P1A P1AB P1S P1C P1CB P2A P2AB P2S P2C P2CB RST CLK
+.subckt nonoverlap_gen VDD VSS EN READY CMP ENI P1A P1AB P1S P1C P1CB P2A P2AB P2S P2C P2CB RST ENR CLK
 
 * comparator input
 Xcmps  CMP cmpn VDD VSS nonoverlap_gen_inv lenn=0.5u lenp=0.5u   $ long, limits crowbar on the slow edge
@@ -121,8 +121,8 @@ Xph2   go2 P2A P2AB P2S P2C P2CB state2 busy2 VDD VSS nonoverlap_gen_phase
 Xenib  run enib VDD VSS nonoverlap_gen_inv
 Xeni   enib ENI VDD VSS nonoverlap_gen_inv wn=0.6u wp=1.2u   $ 30 fF
 Xrstn  READY run rstd VDD VSS nonoverlap_gen_nand2
-Xrstb  rstd rstb VDD VSS nonoverlap_gen_inv
-Xrst   rstb RST  VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u  $ 10 fF
+Xrstb  rstd ENR  VDD VSS nonoverlap_gen_inv   $ RREF enable, high while RST is low
+Xrst   ENR  RST  VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u  $ 10 fF
 Xclkb  state2 clkb VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u
 Xclk   clkb   CLK  VDD VSS nonoverlap_gen_inv wn=1u   wp=2u  $ 50 fF
 

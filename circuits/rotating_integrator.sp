@@ -2,7 +2,7 @@
 * rotating_integrator.sp  --  rotating-capacitor integrator CA, CB
 * ============================================================================
 
-.subckt rotating_integrator VDD VSS P1A P1AB P1S P2A P2AB P2S RST VC
+.subckt rotating_integrator VDD VSS P1A P1AB P1S P2A P2AB P2S RST VZ VC
 
 * CB, 4 x 1.25 pF, bottom plate on VSS
 XCB0 VC VSS cap_cmim w=28.87u l=28.87u
@@ -18,20 +18,24 @@ XCA3 VC2 VC1 cap_cmim w=28.87u l=28.87u
 
 * VC-side rotation switches
 * The pMOS carries the upper half of the ramp. Fingers stay at 8 um because
-* wider single fingers of this model conduct less, not more. The nMOS is kept
-* narrow, since its off leakage at ff and 105 C drains VC.
-XS1N VC1 P1A VC VSS sg13_lv_nmos w=3u l=0.13u ng=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u     $ lower half of the ramp
-XS1P VC1 P1AB VC VDD sg13_lv_pmos w=32u l=0.13u ng=4 as=9.6p ad=9.6p ps=64.6u pd=64.6u  $ upper half, lag under 2 mV
-XS2N VC2 P2A VC VSS sg13_lv_nmos w=3u l=0.13u ng=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u     $ lower half of the ramp
-XS2P VC2 P2AB VC VDD sg13_lv_pmos w=32u l=0.13u ng=4 as=9.6p ad=9.6p ps=64.6u pd=64.6u  $ upper half, lag under 2 mV
+* wider single fingers of this model conduct less, not more. The nMOS is a
+* stack of two, because a single off nMOS leaks about 2.7 nA/um at ff_hot.
+XS1N1 VC1 P1A S1M VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=13.2u pd=13.2u    $ lower half of the ramp, stacked
+XS1N2 S1M P1A VC  VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=13.2u pd=13.2u    $ lower half of the ramp, stacked
+XS1P  VC1 P1AB VC VDD sg13_lv_pmos w=32u l=0.13u ng=4 as=9.6p ad=9.6p ps=64.6u pd=64.6u  $ upper half, lag under 2 mV
+XS2N1 VC2 P2A S2M VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=13.2u pd=13.2u    $ lower half of the ramp, stacked
+XS2N2 S2M P2A VC  VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=13.2u pd=13.2u    $ lower half of the ramp, stacked
+XS2P  VC2 P2AB VC VDD sg13_lv_pmos w=32u l=0.13u ng=4 as=9.6p ad=9.6p ps=64.6u pd=64.6u  $ upper half, lag under 2 mV
 
-* VSS-side rotation switches
-XG1 VC2 P1S VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ full gate drive, 1 kOhm
-XG2 VC1 P2S VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ full gate drive, 1 kOhm
+* VSS-side rotation switches, stacked for leakage
+XG1A VC2 P1S G1M VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ flip charge only, 2 kOhm
+XG1B G1M P1S VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XG2A VC1 P2S G2M VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ flip charge only, 2 kOhm
+XG2B G2M P2S VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* Reset, stacked for low leakage
-XR1 VC RST NR VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ discharges 10 pF in under 1 us
-XR2 NR RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* Reset to the restart level VZ, stacked for low leakage
+XR1 VC RST NR VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ settles 10 pF in under 1 us
+XR2 NR RST VZ VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * Wire estimates, bottom plates included
 CW_VC VC VSS 40f
