@@ -4,10 +4,11 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/simrot.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= osc
 
-.PHONY: all rtl netlists sim plot bench test check clean
+.PHONY: all rtl netlists sim plot bench test check crossings clean
 
 all: rtl
 
@@ -41,8 +42,17 @@ bench: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every sign-off configuration, each run even where another fails
 check: rtl test
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Each block's shortest bench at the crossings of process, supply and
+# temperature, outside CI
+CROSSINGS := ss_cold_typ ff_hot_low ss_fast_passives ff_slow_passives
+crossings: rtl
+	status=0; for corner in $(CROSSINGS); do for bench in bias comparator leak nonoverlap osc; do \
+	  signoff sim crossings/simrot_crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench/$$corner || status=1; done; done; exit $$status
 
 clean:
 	rm -rf build

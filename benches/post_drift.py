@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from simrot.measure import clock_edges, drift_percent, read_wrdata, settled_clock  # noqa: E402
+from simrot.measure import clock_edges, drift_percent, read_wrdata, settled_clock, shortest_pulse  # noqa: E402
 
 # conditions of each sweep, and the one that the drift is counted from
 SWEEPS = {
@@ -25,12 +25,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     frequencies = {code: {} for code in CODES}
+    shortest = float("inf")
     for condition in conditions:
         level = float(condition) if bench == "supply" else vdd
         for code in CODES:
             wave = read_wrdata(folder / f"{bench}_{condition}_code{code}.txt")
             edges = clock_edges(wave["time"], wave["v(clk)"], level)
             frequencies[code][condition] = settled_clock(edges, periods=2)[0]
+            shortest = min(shortest, shortest_pulse(edges))
 
     worst = 0.0
     for code in CODES:
@@ -39,6 +41,7 @@ def main():
         print(f"drift_code{code}_pct = {drift:.4f}")
         print(f"freq_code{code}_khz = {frequencies[code][reference] / 1e3:.4f}")
     print(f"drift_pct = {worst:.4f}")
+    print(f"clk_min_pulse_ns = {shortest * 1e9:.2f}")
 
 
 if __name__ == "__main__":

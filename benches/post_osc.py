@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from simrot.measure import clock_edges, mean_between, read_wrdata, settled_clock  # noqa: E402
+from simrot.measure import clock_edges, mean_between, read_wrdata, settled_clock, shortest_pulse  # noqa: E402
 
 
 def main():
@@ -38,6 +38,7 @@ def main():
     print(f"idd_ua = {idd * 1e6:.5f}")
     print(f"plate_lag_mv = {lag * 1e3:.4f}")
     print(f"plate_min_mv = {lowest * 1e3:.3f}")
+    print(f"clk_min_pulse_ns = {shortest_pulse(edges) * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -35,8 +35,27 @@ CLOAD clk 0 50f
 set wr_singlescale
 set wr_vecnames
 
+* Each start case ends at the fourth rising edge of CLK, which holds the
+* three settled periods that the post script needs. The stop thresholds
+* lie outside half of every supply from 1.08 to 1.32 V.
+
 * Case A, EN step at 3 us
+delete all
+stop when time > 5u
 tran 10n 250u 0 25n
+let rises = 0
+while rises lt 4
+  delete all
+  stop when v(clk) > 0.95
+  resume
+  delete all
+  stop when v(clk) < 0.25
+  let rises = rises + 1
+  if rises lt 4
+    resume
+  end
+end
+delete all
 wrdata startup_a.txt v(clk) v(en) v(vdd) v(xdut.rst)
 meas tran first_rise_a when v(clk)={vdd/2} rise=1
 set first_rise = "$&first_rise_a"
@@ -46,7 +65,22 @@ destroy all
 alterparam tramp = 10u
 alterparam ten = 1n
 reset
+delete all
+stop when time > 11u
 tran 10n 250u 0 25n
+let rises = 0
+while rises lt 4
+  delete all
+  stop when v(clk) > 0.95
+  resume
+  delete all
+  stop when v(clk) < 0.25
+  let rises = rises + 1
+  if rises lt 4
+    resume
+  end
+end
+delete all
 wrdata startup_b.txt v(clk) v(en) v(vdd) v(xdut.rst)
 destroy all
 

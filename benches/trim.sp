@@ -38,6 +38,22 @@ CLOAD clk 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
+* The run ends at the third rising edge of CLK after done, which closes the
+* two periods measured on the returned code, or at 1.1 ms.
+stop when v(done) > 0.95
 tran 10n 1.1m 0 10n
+let rises = 0
+while rises lt 3
+  delete all
+  stop when v(clk) > 0.95
+  resume
+  delete all
+  stop when v(clk) < 0.25
+  let rises = rises + 1
+  if rises lt 3
+    resume
+  end
+end
+delete all
 wrdata trim.txt v(clk) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)
 .endc

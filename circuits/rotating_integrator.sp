@@ -19,19 +19,21 @@ XCA3 VC2 VC1 cap_cmim w=28.87u l=28.87u
 * VC-side rotation switches
 * The pMOS carries the upper half of the ramp. Fingers stay at 8 um because
 * wider single fingers of this model conduct less, not more. The nMOS is a
-* stack of two, because a single off nMOS leaks about 2.7 nA/um at ff_hot.
-XS1N1 VC1 P1A S1M VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=13.2u pd=13.2u    $ lower half of the ramp, stacked
-XS1N2 S1M P1A VC  VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=13.2u pd=13.2u    $ lower half of the ramp, stacked
-XS1P  VC1 P1AB VC VDD sg13_lv_pmos w=32u l=0.13u ng=4 as=9.6p ad=9.6p ps=64.6u pd=64.6u  $ upper half, lag under 2 mV
-XS2N1 VC2 P2A S2M VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=13.2u pd=13.2u    $ lower half of the ramp, stacked
-XS2N2 S2M P2A VC  VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=13.2u pd=13.2u    $ lower half of the ramp, stacked
-XS2P  VC2 P2AB VC VDD sg13_lv_pmos w=32u l=0.13u ng=4 as=9.6p ad=9.6p ps=64.6u pd=64.6u  $ upper half, lag under 2 mV
+* stack of two, because a single off nMOS leaks about 2.7 nA/um at ff_hot,
+* and its width is the balance between that leakage and the lag near
+* VC = 0.5 V at ss_cold, where neither device is above threshold.
+XS1N1 VC1 P1A S1M VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ lower half, 0.7 nA/um stacked
+XS1N2 S1M P1A VC  VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ lower half, 0.7 nA/um stacked
+XS1P  VC1 P1AB VC VDD sg13_lv_pmos w=64u l=0.13u ng=8 as=19.2p ad=19.2p ps=128.6u pd=128.6u  $ upper half, 64 um for the lag near 0.5 V
+XS2N1 VC2 P2A S2M VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ lower half, 0.7 nA/um stacked
+XS2N2 S2M P2A VC  VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ lower half, 0.7 nA/um stacked
+XS2P  VC2 P2AB VC VDD sg13_lv_pmos w=64u l=0.13u ng=8 as=19.2p ad=19.2p ps=128.6u pd=128.6u  $ upper half, 64 um for the lag near 0.5 V
 
 * VSS-side rotation switches, stacked for leakage
-XG1A VC2 P1S G1M VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ flip charge only, 2 kOhm
-XG1B G1M P1S VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XG2A VC1 P2S G2M VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ flip charge only, 2 kOhm
-XG2B G2M P2S VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XG1A VC2 P1S G1M VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ flip charge only, stacked
+XG1B G1M P1S VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XG2A VC1 P2S G2M VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ flip charge only, stacked
+XG2B G2M P2S VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * Reset to the restart level VZ, stacked for low leakage
 XR1 VC RST NR VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ settles 10 pF in under 1 us

@@ -16,7 +16,7 @@ module trim_sar #(
     output logic       done
 );
 
-    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DECIDE, FINAL, DONE} state_t;
+    typedef enum logic [2:0] {IDLE, ALIGN, COUNT, DECIDE, FINAL, DONE} state_t;
 
     // Oscillator clock synchroniser
     logic [2:0] osc_sync;
@@ -36,6 +36,7 @@ module trim_sar #(
     logic [2:0]            bit_index;
     logic [1:0]            edges;
     logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] measured;    // count of the window just ended
     logic [COUNT_BITS-1:0] count_low;   // count of code `result`
     logic [COUNT_BITS-1:0] count_high;  // count of code `result + 1`
     logic                  final_step;
@@ -52,6 +53,7 @@ module trim_sar #(
             bit_index  <= '0;
             edges      <= '0;
             count      <= '0;
+            measured   <= '0;
             count_low  <= '0;
             count_high <= '0;
             final_step <= 1'b0;
@@ -63,62 +65,70 @@ module trim_sar #(
                     bit_index  <= 3'd6;
                     final_step <= 1'b0;
                     edges      <= '0;
-                    state      <= SETTLE;
+                    state      <= ALIGN;
                 end
 
-                // one oscillator period on the new code before counting
-                SETTLE: if (osc_rise) begin
+                // first window starts on an oscillator edge
+                ALIGN: if (osc_rise) begin
                     count <= '0;
                     edges <= '0;
                     state <= COUNT;
                 end
 
                 // reference cycles over two oscillator periods
+                // The next window starts on the edge that ends this one. The code
+                // changes two reference cycles later, so the periods counted next
+                // already run on it.
                 COUNT: begin
                     if (count != '1) count <= count + 1'b1;
                     if (osc_rise) begin
                         if (edges == 2'd1) begin
+                            measured <= (count != '1) ? count + 1'b1 : count;
+                            count    <= '0;
+                            edges    <= '0;
                             if (final_step) state <= FINAL;
                             else            state <= DECIDE;
+                        end else begin
+                            edges <= edges + 1'b1;
                         end
-                        edges <= edges + 1'b1;
                     end
                 end
 
                 // keep the bit while the oscillator is still too fast
                 DECIDE: begin
-                    if (count < TARGET_COUNT) begin
+                    if (count != '1) count <= count + 1'b1;
+                    if (measured < TARGET_COUNT) begin
                         result    <= trial;
-                        count_low <= count;
+                        count_low <= measured;
                     end else begin
-                        count_high <= count;
+                        count_high <= measured;
                     end
                     if (bit_index == 3'd0) begin
                         // A plain search stops up to one step away, so the neighbour is measured too.
                         final_step <= 1'b1;
-                        if (count < TARGET_COUNT) begin
+                        if (measured < TARGET_COUNT) begin
                             if (trial == 7'd127) state <= DONE;
                             else begin
                                 trial <= trial + 1'b1;
-                                state <= SETTLE;
+                                state <= COUNT;
                             end
                         end else begin
                             trial <= result;
-                            state <= SETTLE;
+                            state <= COUNT;
                         end
                     end else begin
                         bit_index <= bit_index - 1'b1;
-                        trial     <= ((count < TARGET_COUNT) ? trial : result) | (7'd1 << (bit_index - 1'b1));
-                        state     <= SETTLE;
+                        trial     <= ((measured < TARGET_COUNT) ? trial : result) | (7'd1 << (bit_index - 1'b1));
+                        state     <= COUNT;
                     end
                 end
 
                 // nearest of the two neighbouring codes
                 FINAL: begin
                     if (trial == result) begin
-                        if (distance(count) > distance(count_high)) result <= trial + 1'b1;
+                        if (distance(measured) > distance(count_high)) result <= trial + 1'b1;
                     end else begin
-                        if (distance(count) < distance(count_low)) result <= trial;
+                        if (distance(measured) < distance(count_low)) result <= trial;
                     end
                     state <= DONE;
                 end

@@ -101,6 +101,12 @@ def shortest_high(edges):
     return min(widths, default=math.inf)
 
 
+def shortest_pulse(edges):
+    """The shortest high or low pulse, in seconds; infinite where no pulse ends in the record."""
+    widths = [later - earlier for (earlier, _), (later, _) in zip(edges, edges[1:])]
+    return min(widths, default=math.inf)
+
+
 def mean_between(time, value, start, stop):
     """Time average of a waveform from start to stop, trapezoidal over its own time points."""
     time, value = np.asarray(time, float), np.asarray(value, float)
@@ -155,6 +161,23 @@ def start_time(enable, release, edges, tolerance=0.02, settled=4):
         if half_ok[k:].all() and period_ok[k:].all():
             return edges[k][0] - enable
     raise MeasureError("the clock never settles within the tolerance")
+
+
+def first_half_error(release, edges, settled=2):
+    """Error of the first half-period, release of the reset to the first edge, in percent of the settled low half.
+
+    The settled low half-period is the median of the last `settled` low half-periods."""
+    if not edges or edges[0][1] is not True:
+        raise MeasureError("the first clock edge is missing or not a rising one")
+    if release > edges[0][0]:
+        raise MeasureError("the release of the reset comes after the first clock edge")
+    rises = [t for t, rising in edges if rising]
+    falls = [t for t, rising in edges if not rising]
+    lows = [rise - fall for fall, rise in zip(falls, rises[1:])]
+    if len(lows) < settled:
+        raise MeasureError(f"{len(lows)} settled low half-periods, {settled} needed")
+    settled_low = float(np.median(lows[-settled:]))
+    return 100 * ((edges[0][0] - release) / settled_low - 1)
 
 
 # ----------------------------------------------------------------------------

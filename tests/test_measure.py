@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from simrot.measure import (MeasureError, clock_edges, crossings, drift_percent, mean_between, read_wrdata,
-                            reset_release, settled_clock, shortest_high, start_time)
+from simrot.measure import (MeasureError, clock_edges, crossings, drift_percent, first_half_error, mean_between,
+                            read_wrdata, reset_release, settled_clock, shortest_high, shortest_pulse, start_time)
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -38,6 +38,15 @@ def test_shortest_high_pulse():
     assert shortest_high(edges) == pytest.approx(2e-9)
     assert shortest_high(list(reversed(edges))[::-1]) == pytest.approx(2e-9)
     assert math.isinf(shortest_high([(1e-6, True)]))
+
+
+def test_shortest_pulse_high_or_low():
+    assert shortest_pulse(edges_of("clock_32k.txt")) == pytest.approx(0.4 / 32e3, rel=1e-4)
+    short_high = [(1e-6, True), (1.002e-6, False), (2e-6, True), (3e-6, False), (3.005e-6, True), (4e-6, False)]
+    short_low = [(1e-6, True), (1.005e-6, False), (2e-6, True), (3e-6, False), (3.002e-6, True), (4e-6, False)]
+    assert shortest_pulse(short_high) == pytest.approx(2e-9)
+    assert shortest_pulse(short_low) == pytest.approx(2e-9)
+    assert math.isinf(shortest_pulse([(1e-6, True)]))
 
 
 def test_mean_between():
@@ -153,3 +162,23 @@ def test_crossings_of_a_moving_level():
     assert crossings(time, value, level, True)[0] == pytest.approx(1.5)
     assert len(crossings(time, value, level, False)) == 0
     assert crossings(time, value, 0.5, True)[0] == pytest.approx(1.25)
+
+
+def test_first_half_error_long_short_and_clean():
+    edges = edges_of("start_first_long.txt")
+    assert first_half_error(20e-6, edges) == pytest.approx(5.0, abs=0.01)
+    half = 15.625e-6
+    for ratio in (0.97, 1.0):
+        times = [20e-6 + ratio * half + half * k for k in range(8)]
+        edges = [(t, k % 2 == 0) for k, t in enumerate(times)]
+        assert first_half_error(20e-6, edges) == pytest.approx(100 * (ratio - 1), abs=1e-6)
+
+
+def test_first_half_error_needs_release_and_lows():
+    edges = edges_of("start_first_long.txt")
+    with pytest.raises(MeasureError):
+        first_half_error(edges[0][0] + 1e-6, edges)
+    with pytest.raises(MeasureError):
+        first_half_error(20e-6, edges[:2])
+    with pytest.raises(MeasureError):
+        first_half_error(20e-6, edges[1:])
