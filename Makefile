@@ -3,6 +3,7 @@
 # ============================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG  := signoff/simrot.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
@@ -35,6 +36,15 @@ plot:
 	$(PYTHON) scripts/plot_osc.py build/plot/spec/osc/tt/osc.txt doc/osc_tt.png \
 	  "osc bench at tt, code 58, schematic (signoff run)"
 
+# Drawn core and its picture (KLayout's Python)
+.PHONY: layout layout-plot
+
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
+
 # One bench at one corner, while designing
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 --out build/bench/$(BENCH)
@@ -42,9 +52,11 @@ bench: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every sign-off configuration, each run even where another fails
-check: rtl test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# Kit rules on the core, then every sign-off configuration, each run even
+# where another fails
+check: rtl layout test
+	status=0; $(PYTHON) layout/kit_rules.py --top core --need lu_b,metal5 build/gds/core.gds || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Each block's shortest bench at the crossings of process, supply and
 # temperature, outside CI

@@ -3,6 +3,8 @@ simrot-clock chopped comparator on the integrator ramp
 * comparator.sp  --  comparator delay and offset on the real ramp
 * ============================================================================
 
+.include circuits/beta_bias.sp
+
 VDD   VDD   0    {vdd}
 VSS   VSS   0    0
 

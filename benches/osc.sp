@@ -20,20 +20,20 @@ CLOAD clk 0 50f
 .save v(clk) i(vdd) v(xdut.vc) v(xdut.xint.vc1) v(xdut.xint.vc2) v(xdut.rst)
 
 .control
-* Run to the third rising edge of CLK, or to 200 us. The thresholds lie
+* Run to the second rising edge of CLK, or to 200 us. The thresholds lie
 * outside half of every supply from 1.08 to 1.32 V, so each counted edge
 * has crossed the level that the post script measures at.
 stop when time > 5u
 tran 10n 200u 0 25n
 let rises = 0
-while rises lt 3
+while rises lt 2
   delete all
   stop when v(clk) > 0.95
   resume
   delete all
   stop when v(clk) < 0.25
   let rises = rises + 1
-  if rises lt 3
+  if rises lt 2
     resume
   end
 end

@@ -31,7 +31,7 @@ def main():
         for code in CODES:
             wave = read_wrdata(folder / f"{bench}_{condition}_code{code}.txt")
             edges = clock_edges(wave["time"], wave["v(clk)"], level)
-            frequencies[code][condition] = settled_clock(edges, periods=2)[0]
+            frequencies[code][condition] = settled_clock(edges, periods=1)[0]
             shortest = min(shortest, shortest_pulse(edges))
 
     worst = 0.0

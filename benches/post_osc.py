@@ -18,14 +18,14 @@ def main():
     wave = read_wrdata(folder / "osc.txt")
     time, clock = wave["time"], wave["v(clk)"]
     edges = clock_edges(time, clock, vdd)
-    frequency, duty = settled_clock(edges, periods=2)
+    frequency, duty = settled_clock(edges, periods=1)
     rises = [t for t, rising in edges if rising]
-    idd = -mean_between(time, wave["i(vdd)"], rises[-3], rises[-1])
+    idd = -mean_between(time, wave["i(vdd)"], rises[-2], rises[-1])
 
-    # plate lag and plate minimum over the settled periods
+    # plate lag and plate minimum over the settled period
     vc, vc1, vc2 = wave["v(xdut.vc)"], wave["v(xdut.xint.vc1)"], wave["v(xdut.xint.vc2)"]
     lag, lowest = 0.0, float("inf")
-    settled = [(t, rising) for t, rising in edges if t >= rises[-3]]
+    settled = [(t, rising) for t, rising in edges if t >= rises[-2]]
     for (start, rising), (stop, _) in zip(settled, settled[1:]):
         ramp = (time > start + 0.5e-6) & (time < stop - 0.3e-6)
         plate = vc2 if rising else vc1

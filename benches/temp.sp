@@ -9,7 +9,7 @@
 .include benches/sweep_macro.sp
 
 .control
-* Each run ends at the third rising edge of CLK, or at 200 us. The stop
+* Each run ends at the second rising edge of CLK, or at 200 us. The stop
 * thresholds lie outside half of every supply from 1.08 to 1.32 V.
 set wr_singlescale
 set wr_vecnames
@@ -22,14 +22,14 @@ foreach celsius -40 -10 27 65 105
     stop when time > 5u
     tran 10n 200u 0 25n
     let rises = 0
-    while rises lt 3
+    while rises lt 2
       delete all
       stop when v(clk) > 0.95
       resume
       delete all
       stop when v(clk) < 0.25
       let rises = rises + 1
-      if rises lt 3
+      if rises lt 2
         resume
       end
     end

@@ -42,17 +42,16 @@ set wr_vecnames
 * two periods measured on the returned code, or at 1.1 ms.
 stop when v(done) > 0.95
 tran 10n 1.1m 0 10n
+* CLK is high when done rises, so each count waits for a low first.
 let rises = 0
 while rises lt 3
   delete all
-  stop when v(clk) > 0.95
+  stop when v(clk) < 0.25
   resume
   delete all
-  stop when v(clk) < 0.25
+  stop when v(clk) > 0.95
+  resume
   let rises = rises + 1
-  if rises lt 3
-    resume
-  end
 end
 delete all
 wrdata trim.txt v(clk) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6)

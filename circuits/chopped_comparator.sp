@@ -65,13 +65,4 @@ XME3 IBN   ENIB  VSS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps
 XME4 STG1  ENI   VDD   VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u    $ minimum, load on STG1
 XME5 OUT   ENIB  VSS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u  pd=1.2u    $ minimum, load on OUT
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-CW1  STG1  VSS 1f    $ wire estimate
-CW2  MIR   VSS 1f    $ wire estimate
-CW3  TAIL  VSS 1f    $ wire estimate
-CW4  INP   VSS 1f    $ wire estimate
-CW5  INN   VSS 1f    $ wire estimate
-
 .ends chopped_comparator

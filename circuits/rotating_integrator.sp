@@ -18,16 +18,17 @@ XCA3 VC2 VC1 cap_cmim w=28.87u l=28.87u
 
 * VC-side rotation switches
 * The pMOS carries the upper half of the ramp. Fingers stay at 8 um because
-* wider single fingers of this model conduct less, not more. The nMOS is a
-* stack of two, because a single off nMOS leaks about 2.7 nA/um at ff_hot,
-* and its width is the balance between that leakage and the lag near
-* VC = 0.5 V at ss_cold, where neither device is above threshold.
-XS1N1 VC1 P1A S1M VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ lower half, 0.7 nA/um stacked
-XS1N2 S1M P1A VC  VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ lower half, 0.7 nA/um stacked
-XS1P  VC1 P1AB VC VDD sg13_lv_pmos w=64u l=0.13u ng=8 as=19.2p ad=19.2p ps=128.6u pd=128.6u  $ upper half, 64 um for the lag near 0.5 V
-XS2N1 VC2 P2A S2M VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ lower half, 0.7 nA/um stacked
-XS2N2 S2M P2A VC  VSS sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u    $ lower half, 0.7 nA/um stacked
-XS2P  VC2 P2AB VC VDD sg13_lv_pmos w=64u l=0.13u ng=8 as=19.2p ad=19.2p ps=128.6u pd=128.6u  $ upper half, 64 um for the lag near 0.5 V
+* wider single fingers of this model conduct less, not more. The pMOS of the
+* phase that has just opened conducts while the floating plate of CA rises
+* to 2 VREF, above VDD, in every flip, and at ff_hot that loss grows with the
+* supply, so the pMOS is kept at 16 um. The nMOS is a stack of two, because
+* a single off nMOS leaks about 2.7 nA/um at ff_hot.
+XS1N1 VC1 P1A S1M VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=12.6u pd=12.6u    $ lower half, 0.7 nA/um stacked, lag near 0.5 V
+XS1N2 S1M P1A VC  VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=12.6u pd=12.6u    $ lower half, 0.7 nA/um stacked, lag near 0.5 V
+XS1P  VC1 P1AB VC VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u  $ upper half, flip loss against lag
+XS2N1 VC2 P2A S2M VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=12.6u pd=12.6u    $ lower half, 0.7 nA/um stacked, lag near 0.5 V
+XS2N2 S2M P2A VC  VSS sg13_lv_nmos w=6u l=0.13u ng=6 as=1.8p ad=1.8p ps=12.6u pd=12.6u    $ lower half, 0.7 nA/um stacked, lag near 0.5 V
+XS2P  VC2 P2AB VC VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=4.8p ad=4.8p ps=32.6u pd=32.6u  $ upper half, flip loss against lag
 
 * VSS-side rotation switches, stacked for leakage
 XG1A VC2 P1S G1M VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ flip charge only, stacked
@@ -38,10 +39,5 @@ XG2B G2M P2S VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 * Reset to the restart level VZ, stacked for low leakage
 XR1 VC RST NR VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ settles 10 pF in under 1 us
 XR2 NR RST VZ VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-* Wire estimates, bottom plates included
-CW_VC VC VSS 40f
-CW_VC1 VC1 VSS 45f
-CW_VC2 VC2 VSS 45f
 
 .ends rotating_integrator

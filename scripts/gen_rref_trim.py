@@ -11,6 +11,7 @@ from pathlib import Path
 UNIT = "rppd w=1u l=30.95u b=0"            # 8.07 kOhm, one LSB
 FIXED_PPD = ("rppd w=1u l=462u b=0", 8)    # 8 x 119.4 kOhm
 FIXED_HIGH = ("rhigh w=1u l=61u b=0", 1)   # 87 kOhm, first-order TC null
+RESET_UNITS = 4                            # reset load on VZ, 2.1 % of RREF at code 58
 
 # Shorting switches
 SWITCH = "sg13_lv_pmos w=12u l=0.13u ng=3 as=1.2p ad=1.2p ps=14.4u pd=14.4u"
@@ -107,7 +108,7 @@ def lines():
         "* Reference resistor",
         "* ----------------------------------------------------------------------------",
         "",
-        ".subckt rref_trim VDD VSS ENI T0 T1 T2 T3 T4 T5 T6 VC",
+        ".subckt rref_trim VDD VSS ENI T0 T1 T2 T3 T4 T5 T6 VC VZ",
         "",
         "* Enable",
         "XINV_EN VDD VSS ENI ENB rref_trim_inv",
@@ -161,6 +162,13 @@ def lines():
         last = "VC" if k == count - 1 else f"N{node + 1}"
         out.append(f"XRH{k} N{node} {last} VSS {model}")
         node += 1
+
+    # Reset load
+    # While RST holds VC on VZ, RREF runs into these units, so VC rests at
+    # the restart voltage V0 of the settled cycle and the distributed
+    # capacitance of RREF is already charged when the first ramp starts.
+    out += ["", "* Reset load, RREF units to VSS"]
+    out += unit_chain(RESET_UNITS, "VZ", "VSS")
     out += ["", "* Wire estimate", "CW_TOP N0 VSS 20f", "", ".ends rref_trim", ""]
     return out
 
