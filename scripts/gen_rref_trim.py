@@ -11,7 +11,7 @@ from pathlib import Path
 UNIT = "rppd w=1u l=30.95u b=0"            # 8.07 kOhm, one LSB
 FIXED_PPD = ("rppd w=1u l=462u b=0", 8)    # 8 x 119.4 kOhm
 FIXED_HIGH = ("rhigh w=1u l=61u b=0", 1)   # 87 kOhm, first-order TC null
-RESET_UNITS = 4                            # reset load on VZ, 2.1 % of RREF at code 58
+RESET_UNITS = 6                            # reset load on VZ, 3.1 % of RREF at code 58
 
 # Shorting switches
 SWITCH = "sg13_lv_pmos w=12u l=0.13u ng=3 as=1.2p ad=1.2p ps=14.4u pd=14.4u"
@@ -164,9 +164,11 @@ def lines():
         node += 1
 
     # Reset load
-    # While RST holds VC on VZ, RREF runs into these units, so VC rests at
+    # While RST holds VC on VZ, RREF runs into these units, so VC rests near
     # the restart voltage V0 of the settled cycle and the distributed
     # capacitance of RREF is already charged when the first ramp starts.
+    # V0 is 2.0 % of VDD at ss_cold and 3.3 % at ff_hot, so the level sits
+    # between them.
     out += ["", "* Reset load, RREF units to VSS"]
     out += unit_chain(RESET_UNITS, "VZ", "VSS")
     out += ["", "* Wire estimate", "CW_TOP N0 VSS 20f", "", ".ends rref_trim", ""]
