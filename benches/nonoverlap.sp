@@ -1,5 +1,6 @@
+* nonoverlap -- phase order, gaps, enable race and chopper kick of nonoverlap_gen
 * ============================================================================
-* nonoverlap.sp  --  phase generator timing, current and enable race
+* nonoverlap.sp  --  phase generator timing, current, race and kick
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -51,61 +52,73 @@ Xp2 Y mid VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=
 .ends nonoverlap_drive
 
 * ----------------------------------------------------------------------------
+* Stimulus of the running case
+* ----------------------------------------------------------------------------
+* The block under test runs three transients: the timing case, the enable
+* race and the chopper kick. The values below set the timing case, and the
+* later runs change them with alterparam.
+* CMP edges c1 to c9 alternate rising and falling.
+
+.param tramp  = 5u
+.param ten    = 8u
+.param tfall  = 1
+.param tready = 11u
+.param tedge  = 30n
+.param c1     = 14u
+.param c2     = 17u
+.param c3     = 20u
+.param c4     = 23u
+.param c5     = 26u
+.param c6     = 29u
+.param c7     = 32u
+.param c8     = 47.259u
+.param c9     = 62.518u
+.param kick   = 0
+.param race   = 0
+
+* ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* Every supply ramps from 0 V with all nodes at 0 V (uic), so the first
-* 8 us are also the power-up test.
+* Every supply ramps from 0 V with all nodes at 0 V (uic), so the timing
+* case is also the power-up test.
 
-.param tramp = 5u
 Vdut vdut 0 PWL(0 0 {tramp} {vdd})
-Vrace vrace 0 PWL(0 0 {tramp} {vdd})
-Vaux  vaux  0 PWL(0 0 {tramp} {vdd})
+Vaux vaux 0 PWL(0 0 {tramp} {vdd})
 
 * ----------------------------------------------------------------------------
-* Stimulus
+* Pins
 * ----------------------------------------------------------------------------
-* CMP half-periods are 3 us, then one whole 32.768 kHz period for the
-* current. The 100 kOhm resistor and 10 fF stand in for the comparator's
-* second stage. EN and READY come through kit inverters, because a plain
-* 1 kOhm source on READY stopped the transient with a timestep too small.
+* EN and READY come through kit inverters, because a plain 1 kOhm source on
+* READY stopped the transient with a timestep too small. The 100 kOhm
+* resistor and 10 fF stand in for the comparator's second stage.
 
-.param tedge = 30n
-Vready readys 0 PWL(0 0 11u 0 11.002u {vdd})
-Xready readys ready vaux nonoverlap_drive
-Cready ready  0 5f
-Ven    ens    0 PWL(0 0 8u 0 8.002u {vdd})
-Xen    ens    en vaux nonoverlap_drive
-Cen    en     0 5f
-Vcmp   cmps   0 PWL(0 0
-+ 14u 0 {14u+tedge} {vdd}  17u {vdd} {17u+tedge} 0
-+ 20u 0 {20u+tedge} {vdd}  23u {vdd} {23u+tedge} 0
-+ 26u 0 {26u+tedge} {vdd}  29u {vdd} {29u+tedge} 0
-+ 32u 0 {32u+tedge} {vdd}  47.259u {vdd} {47.259u+tedge} 0
-+ 62.518u 0 {62.518u+tedge} {vdd})
-Rcmp   cmps   cmp 100k
-Ccmp   cmp    0 10f
-
-* ----------------------------------------------------------------------------
-* Block under test
-* ----------------------------------------------------------------------------
-
-Xdut vdut 0 en ready cmp eni p1a p1ab p1s p1c p1cb p2a p2ab p2s p2c p2cb rst enr clk nonoverlap_gen
-Xload eni p1a p1ab p1s p1c p1cb p2a p2ab p2s p2c p2cb rst clk vdut 0 nonoverlap_loads
+Vready readys  0       PWL(0 0 {tready} 0 {tready+2n} {vdd})
+Xready readys  ready   vaux nonoverlap_drive
+Cready ready   0       5f
+Ven    ens     enrace  PWL(0 0 {ten} 0 {ten+2n} {vdd} {tfall-1n} {vdd} {tfall+1n} 0)
+Xen    ens     en      vaux nonoverlap_drive
+Cen    en      0       5f
+Vcmp   cmps    cmprace PWL(0 0
++ {c1} 0 {c1+tedge} {vdd}  {c2} {vdd} {c2+tedge} 0
++ {c3} 0 {c3+tedge} {vdd}  {c4} {vdd} {c4+tedge} 0
++ {c5} 0 {c5+tedge} {vdd}  {c6} {vdd} {c6+tedge} 0
++ {c7} 0 {c7+tedge} {vdd}  {c8} {vdd} {c8+tedge} 0
++ {c9} 0 {c9+tedge} {vdd})
+Vcmpr  cmprace 0       PULSE(0 {race*vdd} 3u {tedge} {tedge} {1u-tedge} 2u)
+Rcmp   cmps    cmp     100k
+Ccmp   cmp     0       10f
 
 * ----------------------------------------------------------------------------
 * Enable race
 * ----------------------------------------------------------------------------
-* EN is high from power-up and falls at an offset from the CMP rising edge
-* at 20 us, whose pin crosses VDD/2 near 20.016 us. P2 then either runs its
-* whole 3 us or never starts. CMP rises again at 26 us to show that each
-* copy has stopped.
+* With race at 1, CMP toggles every 1 us from 3 us and eleven cases follow
+* each other every 4 us. In case k the CMP rise at 3 + 4 (k - 1) us is the
+* race trip, whose pin crosses VDD/2 about 16 ns later, and EN falls at
+* offk from that crossing. The CMP rise 2 us later shows that the run has
+* stopped, and EN rises again 3.5 us after the trip, in P1. The race
+* sources sit in series with the EN and CMP sources above and are zero
+* while race is 0.
 
-Vcmpr cmprs 0 PWL(0 0
-+ 14u 0 {14u+tedge} {vdd}  17u {vdd} {17u+tedge} 0
-+ 20u 0 {20u+tedge} {vdd}  23u {vdd} {23u+tedge} 0
-+ 26u 0 {26u+tedge} {vdd}  29u {vdd} {29u+tedge} 0)
-
-.param tcross = 20.016u
 .param off1  = -20n
 .param off2  = -5n
 .param off3  = -2n
@@ -117,30 +130,46 @@ Vcmpr cmprs 0 PWL(0 0
 .param off9  = 2n
 .param off10 = 5n
 .param off11 = 20n
+Vrace  enrace  0       PWL(0 0
++ {3u+16n+off1-1n} 0 {3u+16n+off1+1n} {-race*vdd} {3u+3.5u} {-race*vdd} {3u+3.502u} 0
++ {7u+16n+off2-1n} 0 {7u+16n+off2+1n} {-race*vdd} {7u+3.5u} {-race*vdd} {7u+3.502u} 0
++ {11u+16n+off3-1n} 0 {11u+16n+off3+1n} {-race*vdd} {11u+3.5u} {-race*vdd} {11u+3.502u} 0
++ {15u+16n+off4-1n} 0 {15u+16n+off4+1n} {-race*vdd} {15u+3.5u} {-race*vdd} {15u+3.502u} 0
++ {19u+16n+off5-1n} 0 {19u+16n+off5+1n} {-race*vdd} {19u+3.5u} {-race*vdd} {19u+3.502u} 0
++ {23u+16n+off6-1n} 0 {23u+16n+off6+1n} {-race*vdd} {23u+3.5u} {-race*vdd} {23u+3.502u} 0
++ {27u+16n+off7-1n} 0 {27u+16n+off7+1n} {-race*vdd} {27u+3.5u} {-race*vdd} {27u+3.502u} 0
++ {31u+16n+off8-1n} 0 {31u+16n+off8+1n} {-race*vdd} {31u+3.5u} {-race*vdd} {31u+3.502u} 0
++ {35u+16n+off9-1n} 0 {35u+16n+off9+1n} {-race*vdd} {35u+3.5u} {-race*vdd} {35u+3.502u} 0
++ {39u+16n+off10-1n} 0 {39u+16n+off10+1n} {-race*vdd} {39u+3.5u} {-race*vdd} {39u+3.502u} 0
++ {43u+16n+off11-1n} 0 {43u+16n+off11+1n} {-race*vdd} {43u+3.5u} {-race*vdd} {43u+3.502u} 0)
 
-.subckt nonoverlap_race VDD EN CMPS CMP READYS CLK P2A off=0
-Ven ens 0 PWL(0 0 5u {vdd} {tcross+off-1n} {vdd} {tcross+off+1n} 0)
-Xen ens EN VDD nonoverlap_drive
-Cen EN 0 5f
-Xready READYS ready VDD nonoverlap_drive
-Cready ready 0 5f
-Rcmp CMPS CMP 100k
-Ccmp CMP 0 10f
-Xdut VDD 0 EN ready CMP eni p1a p1ab p1s p1c p1cb P2A p2ab p2s p2c p2cb rst enr CLK nonoverlap_gen
-Xload eni p1a p1ab p1s p1c p1cb P2A p2ab p2s p2c p2cb rst CLK VDD 0 nonoverlap_loads
-.ends nonoverlap_race
+* ----------------------------------------------------------------------------
+* Chopper kick
+* ----------------------------------------------------------------------------
+* Closing a chopper pushes CMP back towards the level it has just left, up
+* when P1C closes and down when P2C closes. The kick current follows the
+* difference of a 2 ns and a 20 ns lag of the chopper net, so it starts as
+* the chopper closes, peaks about 5 ns later and decays over 20 ns. Only
+* closing edges kick.
 
-Xr1  vrace en1  cmprs cmp1   readys clk1  p2a1  nonoverlap_race off={off1}
-Xr2  vrace en2  cmprs cmp2   readys clk2  p2a2  nonoverlap_race off={off2}
-Xr3  vrace en3  cmprs cmp3   readys clk3  p2a3  nonoverlap_race off={off3}
-Xr4  vrace en4  cmprs cmp4   readys clk4  p2a4  nonoverlap_race off={off4}
-Xr5  vrace en5  cmprs cmp5   readys clk5  p2a5  nonoverlap_race off={off5}
-Xr6  vrace en6  cmprs cmp6   readys clk6  p2a6  nonoverlap_race off={off6}
-Xr7  vrace en7  cmprs cmp7   readys clk7  p2a7  nonoverlap_race off={off7}
-Xr8  vrace en8  cmprs cmp8   readys clk8  p2a8  nonoverlap_race off={off8}
-Xr9  vrace en9  cmprs cmp9   readys clk9  p2a9  nonoverlap_race off={off9}
-Xr10 vrace en10 cmprs cmp10  readys clk10 p2a10 nonoverlap_race off={off10}
-Xr11 vrace en11 cmprs cmp11  readys clk11 p2a11 nonoverlap_race off={off11}
+Ek1   k1  0 p1c 0 1
+Rk1f  k1  k1f 2k
+Ck1f  k1f 0   1p
+Rk1s  k1  k1s 20k
+Ck1s  k1s 0   1p
+Ek2   k2  0 p2c 0 1
+Rk2f  k2  k2f 2k
+Ck2f  k2f 0   1p
+Rk2s  k2  k2s 20k
+Ck2s  k2s 0   1p
+Bkick 0 cmp I = {kick} * (max(v(k1f) - v(k1s), 0) - max(v(k2f) - v(k2s), 0))
+
+* ----------------------------------------------------------------------------
+* Block under test
+* ----------------------------------------------------------------------------
+
+Xdut vdut 0 en ready cmp eni p1a p1ab p1s p1c p1cb p2a p2ab p2s p2c p2cb rst clk nonoverlap_gen
+Xload eni p1a p1ab p1s p1c p1cb p2a p2ab p2s p2c p2cb rst clk vdut 0 nonoverlap_loads
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -157,10 +186,13 @@ Xr11 vrace en11 cmprs cmp11  readys clk11 p2a11 nonoverlap_race off={off11}
 .control
 save v(vdut) i(vdut) v(cmp) v(en) v(ready) v(eni) v(rst) v(clk)
 + v(p1a) v(p1ab) v(p1s) v(p1c) v(p1cb) v(p2a) v(p2ab) v(p2s) v(p2c) v(p2cb)
-+ v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11)
-+ v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11)
-+ v(p2a1) v(p2a2) v(p2a3) v(p2a4) v(p2a5) v(p2a6) v(p2a7) v(p2a8) v(p2a9) v(p2a10) v(p2a11)
-+ v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7) v(cmp8) v(cmp9) v(cmp10) v(cmp11)
+
+* ----------------------------------------------------------------------------
+* Timing case
+* ----------------------------------------------------------------------------
+* CMP half-periods are 3 us, then one whole 32.768 kHz period for the
+* current.
+
 tran 0.1n 64u 0 10n uic
 
 meas tran vsup find v(vdut) at=10u
@@ -176,7 +208,7 @@ meas tran pu_eni find v(eni) at=7.9u
 meas tran pu_clk find v(clk) at=7.9u
 meas tran pe_rst find v(rst) at=10.9u
 meas tran pe_eni find v(eni) at=10.9u
-meas tran pe_p2a find v(p2a1) at=10.9u
+meas tran pe_p2a find v(p2a) at=10.9u
 let powerup_ok = (pu_p1a gt vhi) and (pu_p2a lt vlo) and (pu_rst gt vhi) and (pu_eni lt vlo) and (pu_clk lt vlo) and (pe_rst gt vhi) and (pe_eni gt vhi) and (pe_p2a lt vlo)
 echo "powerup_ok = $&powerup_ok"
 
@@ -343,30 +375,57 @@ echo "idd_ua = $&idd"
 meas tran qidle integ i(vdut) from=37u to=47u
 let idle = -qidle/10e-6*1e9
 echo "idle_na = $&idle"
+destroy all
 
-* enable race
-* A whole P2 lasts the 3 us CMP half-period less the gap, so a CLK pulse
-* under 2.9 us counts as a runt.
+* ----------------------------------------------------------------------------
+* Enable race
+* ----------------------------------------------------------------------------
+* P2 either runs its whole 1 us half-period or never starts, so a CLK pulse
+* under 0.9 us counts as a runt.
+
+alterparam tramp  = 1u
+alterparam ten    = 1.5u
+alterparam tready = 2u
+alterparam c1     = 60u
+alterparam c2     = 61u
+alterparam c3     = 62u
+alterparam c4     = 63u
+alterparam c5     = 64u
+alterparam c6     = 65u
+alterparam c7     = 66u
+alterparam c8     = 67u
+alterparam c9     = 68u
+alterparam race   = 1
+reset
+tran 0.1n 47u 0 10n uic
+meas tran vsup find v(vdut) at=2.5u
+let vh = vsup/2
+let vlo = 0.1*vsup
+let vhi = 0.9*vsup
 let minhigh = 1e9
 let runts = 0
 let pulses = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11
+  let trip = 3u + ($k - 1)*4u
+  let before = trip - 0.3u
+  let settle = trip + 1.5u
+  let after = trip + 3.2u
   let ten = -1
   let tcmp = -1
-  meas tran ten when v(en$k)=$&vh fall=1 td=19u
-  meas tran tcmp when v(cmp$k)=$&vh rise=1 td=19.9u
+  meas tran ten when v(en)=$&vh fall=1 td=$&before
+  meas tran tcmp when v(cmp)=$&vh rise=1 td=$&before
   let offset = (ten - tcmp)*1e9
-  meas tran cmax max v(clk$k) from=19.5u to=25.5u
-  meas tran amax max v(p2a$k) from=19.5u to=25.5u
-  meas tran qclk integ v(clk$k) from=19.5u to=25.5u
-  meas tran cmax2 max v(clk$k) from=25.5u to=30u
+  meas tran cmax max v(clk) from=$&before to=$&settle
+  meas tran amax max v(p2a) from=$&before to=$&settle
+  meas tran qclk integ v(clk) from=$&before to=$&settle
+  meas tran cmax2 max v(clk) from=$&settle to=$&after
   let width = qclk/vsup*1e9
   if cmax gt vh
     let pulses = pulses + 1
     if width lt minhigh
       let minhigh = width
     end
-    if width lt 2900
+    if width lt 900
       let runts = runts + 1
     end
   else
@@ -385,6 +444,54 @@ end
 echo "clk_min_high_ns = $&minhigh"
 echo "race_pulses = $&pulses"
 echo "race_runts = $&runts"
+destroy all
+
+* ----------------------------------------------------------------------------
+* Chopper kick
+* ----------------------------------------------------------------------------
+* CMP trips at 3, 4, 5 and 6 us on 100 ns edges, so it is still moving when
+* each new chopper closes, and the kick then carries it back across VDD/2
+* for 11 to 13 ns. Every CLK pulse of this case should last the 1 us
+* half-period.
+
+alterparam race   = 0
+alterparam tedge  = 100n
+alterparam kick   = 8u
+alterparam c1     = 3u
+alterparam c2     = 4u
+alterparam c3     = 5u
+alterparam c4     = 6u
+reset
+tran 0.1n 6.5u 0 10n uic
+meas tran vsup find v(vdut) at=2.5u
+let vh = vsup/2
+let krise1 = -1
+let kfall1 = -1
+let krise2 = -1
+let kfall2 = -1
+meas tran krise1 when v(clk)=$&vh rise=1 td=2.5u
+meas tran kfall1 when v(clk)=$&vh fall=1 td=$&krise1
+meas tran krise2 when v(clk)=$&vh rise=1 td=$&kfall1
+meas tran kfall2 when v(clk)=$&vh fall=1 td=$&krise2
+let shortest = (kfall1 - krise1)*1e9
+let low = (krise2 - kfall1)*1e9
+if low lt shortest
+  let shortest = low
+end
+let high = (kfall2 - krise2)*1e9
+if high lt shortest
+  let shortest = high
+end
+
+* size of the kick, CMP level when the P1 chopper closes and its peak
+let tclose = -1
+meas tran tclose when v(p1c)=$&vh rise=1 td=4u
+meas tran kick_start find v(cmp) at=$&tclose
+let kick_end = tclose + 60n
+meas tran kick_peak max v(cmp) from=$&tclose to=$&kick_end
+echo "kick_cmp_at_close_v = $&kick_start"
+echo "kick_peak_v = $&kick_peak"
+echo "kick_min_pulse_ns = $&shortest"
 .endc
 
 .end

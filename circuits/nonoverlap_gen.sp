@@ -92,7 +92,7 @@ Xbusy  alloff AB CB BUSY VDD VSS nonoverlap_gen_nand3
 * Block
 * ----------------------------------------------------------------------------
 
-.subckt nonoverlap_gen VDD VSS EN READY CMP ENI P1A P1AB P1S P1C P1CB P2A P2AB P2S P2C P2CB RST ENR CLK
+.subckt nonoverlap_gen VDD VSS EN READY CMP ENI P1A P1AB P1S P1C P1CB P2A P2AB P2S P2C P2CB RST CLK
 
 * comparator input
 Xcmps  CMP cmpn VDD VSS nonoverlap_gen_inv lenn=0.5u lenp=0.5u   $ long, limits crowbar on the slow edge
@@ -107,8 +107,20 @@ Xlr    enn go1 resetn VDD VSS nonoverlap_gen_nand2
 Xlq    setn   runn run  VDD VSS nonoverlap_gen_nand2
 Xlqn   resetn run  runn VDD VSS nonoverlap_gen_nand2
 
+* request latch
+* The latch holds the request from the opening of the old chopper until a
+* settle time after the new one closes. A closing chopper kicks CMP, still
+* slewing, back towards the threshold of Xcmps for about 10 ns, and on the
+* slowest ramp at ff and -40 C the kick crossed it and ended the new phase.
+Xchop  P1CB     P2CB  chopper  VDD VSS nonoverlap_gen_nand2   $ minimum, one gate load
+Xblank chopper  armed VDD VSS nonoverlap_gen_delay lenn=10u lenp=10u wcap=1u lcap=6u   $ 43 to 55 ns, over three times the kick
+Xrs    cmpq     armed cmpset   VDD VSS nonoverlap_gen_nand2   $ minimum, one gate load
+Xrr    cmpn     armed cmpreset VDD VSS nonoverlap_gen_nand2   $ minimum, one gate load
+Xrq    cmpset   heldn held     VDD VSS nonoverlap_gen_nand2   $ minimum, two gate loads
+Xrqn   cmpreset held  heldn    VDD VSS nonoverlap_gen_nand2   $ minimum, one gate load
+
 * request
-Xreqn  cmpq READY run reqn VDD VSS nonoverlap_gen_nand3
+Xreqn  held READY run reqn VDD VSS nonoverlap_gen_nand3
 Xreq   reqn req VDD VSS nonoverlap_gen_inv
 
 * phase arbitration
@@ -121,8 +133,8 @@ Xph2   go2 P2A P2AB P2S P2C P2CB state2 busy2 VDD VSS nonoverlap_gen_phase
 Xenib  run enib VDD VSS nonoverlap_gen_inv
 Xeni   enib ENI VDD VSS nonoverlap_gen_inv wn=0.6u wp=1.2u   $ 30 fF
 Xrstn  READY run rstd VDD VSS nonoverlap_gen_nand2
-Xrstb  rstd ENR  VDD VSS nonoverlap_gen_inv   $ RREF enable, high while RST is low
-Xrst   ENR  RST  VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u  $ 10 fF
+Xrstb  rstd rstb VDD VSS nonoverlap_gen_inv
+Xrst   rstb RST  VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u  $ 10 fF
 Xclkb  state2 clkb VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u
 Xclk   clkb   CLK  VDD VSS nonoverlap_gen_inv wn=1u   wp=2u  $ 50 fF
 
@@ -131,6 +143,8 @@ Cgo1   go1    VSS 2f  $ wire estimate
 Cgo2   go2    VSS 2f  $ wire estimate
 Creq   req    VSS 2f  $ wire estimate
 Crun   run    VSS 2f  $ wire estimate
+Carmed armed  VSS 2f  $ wire estimate
+Cheld  held   VSS 2f  $ wire estimate
 Cst1   state1 VSS 3f  $ wire estimate
 Cst2   state2 VSS 3f  $ wire estimate
 .ends nonoverlap_gen
