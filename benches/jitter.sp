@@ -67,15 +67,13 @@ set gainv = "$&gain_low"
 print gain_low f3db_hz
 
 * output noise, referred to the input by the low-frequency gain
-* The per-device summary shows that the rppd source resistor and the pair
-* transistors are noisy in .noise, not silent.
+* The per-device summary shows that the rppd source resistor is noisy in
+* .noise, not silent. The comparator's own devices are renumbered in its
+* extracted netlist, so they are not named here.
 noise v(out) VIN dec 20 100 1g 1
 let vn_in_uv    = onoise_total/$gainv*1e6
-let pair1       = "onoise_total_n.xdut.xmi1.nsg13_lv_nmos "
-let pair2       = "onoise_total_n.xdut.xmi2.nsg13_lv_nmos "
-let vn_pair_uv  = sqrt(pair1^2 + pair2^2)/$gainv*1e6
 let vn_rin_uv   = "onoise_total_n.xrin.nr1 "/$gainv*1e6
-print vn_in_uv vn_pair_uv vn_rin_uv
+print vn_in_uv vn_rin_uv
 
 * timing error per crossing and per period
 let sigma_t    = vn_in_uv*1e-6/$slopev

@@ -28,7 +28,9 @@ that printed them, in the form BENCH at CORNER.
      - A plain transmission gate on VC has no gate drive near VDD/2 at
        ss, -40 C, 1.08 V, so the plate of CA lags VC and the period grows.
      - serious
-     - VC-side switches with a wide pMOS in 8 um fingers and a narrow nMOS.
+     - VC-side switches of a 16 um pMOS in 8 um fingers and a stacked
+       2 x 6 um nMOS. The 2 mV target is not met at ss_cold (section 3),
+       because a wider pMOS takes more charge from the floating plate (D2).
      - osc prints plate_lag_mv, the largest VC to plate difference on the
        ramp (see section 2).
    * - R2
@@ -73,8 +75,8 @@ that printed them, in the form BENCH at CORNER.
    * - R8
      - Leakage on VC at 105 C moves the period and is not trimmed.
      - minor
-     - Narrow nMOS on VC, a stacked reset switch.
-     - Row temp_drift at ff_hot; the leakage figure of section 2.
+     - Stacked nMOS on VC and on the plates (see D2).
+     - Row temp_drift at ff_hot; row vc_leak (open).
    * - R9
      - The model omits the restart voltage V0.
      - serious
@@ -104,12 +106,99 @@ that printed them, in the form BENCH at CORNER.
        and the integrator and comparator take those ports.
      - Rows phase_order_as and phase_order_sc on the nonoverlap bench.
 
-2 Figures of the review
+2 Cases of the first cut and of the changed plan
+================================================
+
+The first transistor cut was read against its own benches and two codes
+that they did not run, and the changed parts of the plan were read again
+by one fresh reader given the specification and the plan. The cases and
+their state are listed below, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff, -40 C, code 127 a CLK pulse of about 1 ns follows every
+       falling edge, because the closing chopper kicks a still-slewing CMP
+       back across the input threshold of nonoverlap_gen.
+     - serious
+     - A request latch that holds from the opening of the old chopper until
+       a 43 to 55 ns blanking delay after the new chopper closes.
+     - Row phase_kick on the nonoverlap bench's kick case, and its planted
+       fault; rows clk_pulse_osc, clk_pulse_temp and clk_pulse_supply
+       (at least 1000 ns); temp_drift at ff_hot.
+   * - D2
+     - 13.5 nA leaves VC at ff_hot against a 0.8 nA budget, and the plate
+       of CA loses charge in every flip at hot.
+     - serious
+     - Stacked VC-side and VSS-side nMOS, and a 16 um VC-side pMOS, which
+       limits the charge that the opened phase's pMOS takes from the plate
+       while it floats above VDD. The leakage stays above the budget.
+     - Row vc_leak on the leak bench with 16 mismatch samples at ff_hot
+       (open); temp_drift and supply_drift; design notes, section 1.1.
+   * - D3
+     - The first half-period is 2.25 % long, so the first edge does not
+       count and start_time at tt is 39.1 us.
+     - serious
+     - While RST holds VC, RREF runs into a reset load of six RREF units,
+       so VC rests near V0 and RREF is charged when the first ramp starts.
+     - Row first_half (at most 1 %) and start_time on the startup bench.
+   * - D4
+     - The whole sign-off took 263 CPU-minutes, which does not fit CI's
+       120 minutes on two cores.
+     - serious
+     - Runs end at the edge that closes their measurement, the trim search
+       has no settle period, the nonoverlap bench is one block.
+     - The CPU time that .ci/run prints.
+   * - D5
+     - The osc bench at ss_cold stopped with a 100 ns largest step.
+     - minor
+     - Step limits unchanged. The stops that the second cut met at 25 ns
+       are cured by a 1 TOhm node shunt (design notes, section 1.5).
+     - Every bench at every corner in the whole sign-off run.
+   * - E1
+     - A divider tap cannot hold VC while RREF feeds it, so RREF was to be
+       connected only at the release of RST.
+     - serious
+     - Tried, and the first half-period came out 2.5 % long at tt and 5.1 %
+       at ff_hot, because RREF's own capacitance had to charge first. RREF
+       stays on and the reset load replaces the tap (see D3).
+     - Row first_half; design notes, section 1.1.
+   * - E2
+     - The CPU plan did not fit two cores.
+     - serious
+     - As D4, with the budget at 180 CPU-minutes, extraction included.
+     - The CPU time that .ci/run prints.
+   * - E3
+     - A body tie on the VC-side switches is forward-biased in every flip.
+     - serious
+     - No body tie: wells at VDD, substrate at VSS.
+     - Rows temp_drift and supply_drift; osc prints plate_lag_mv and
+       plate_min_mv.
+   * - E4
+     - A leakage replica cannot hold 0.8 nA under mismatch.
+     - serious
+     - No replica; leakage is cut at the switches.
+     - Row vc_leak with 16 mismatch samples at ff_hot.
+   * - E5
+     - Two comparator targets, 117 ns and 120 ns.
+     - minor
+     - One target, 117 ns at every corner with the extracted core.
+     - Row comparator_delay in both sign-off configurations.
+
+3 Figures of the review
 =======================
 
 The review's own figures are printed by the benches and carry no row of
-their own. They are listed below with the run that printed them, on the
-schematic netlists.
+their own, except where a row is named. They come from the whole sign-off
+run of CI on a clean clone of the revision that drew the core (extracted
+integrator and comparator), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -122,48 +211,50 @@ schematic netlists.
    * - R1
      - Largest VC to plate difference on the ramp (plate_lag_mv), target
        under 2 mV
-     - 2.94 mV, over target
+     - 3.94 mV, over target
      - osc at ss_cold
    * - R1
      - The same at the other corners
-     - 0.22 mV, 0.13 mV
+     - 0.25 mV, 0.13 mV
      - osc at tt, osc at ff_hot
    * - R2
      - Lowest plate voltage during a flip (plate_min_mv), limit -200 mV
-     - -7.5 mV
+     - -11.2 mV
      - osc at ss_cold
-   * - R3
-     - Comparator delay on the real ramp
-     - 101 ns, 97 ns, 89 ns
+   * - R3, E5
+     - Comparator delay on the real ramp, extracted (row comparator_delay)
+     - 116 ns, 113 ns, 104 ns
      - comparator at tt, ss_cold, ff_hot
-   * - R8
-     - Leakage leaving VC in P1 (vc_leak_na), budget 0.8 nA
-     - 13.5 nA, over budget
+   * - R8, D2
+     - Leakage leaving VC in P1 (row vc_leak), budget 0.8 nA
+     - 4.95 to 6.51 nA over 16 samples, over budget
      - leak at ff_hot
    * - C1
-     - Shortest CLK high pulse over eleven EN race copies, EN falling from
-       -20 to +20 ns about the trip; copies with no pulse stay stopped
-     - 2992 ns, 2991 ns and 2989 ns, no runt
-     - nonoverlap at tt, ff_hot and ss_cold
-   * - C1
      - Shortest CLK high pulse of the macro with EN falling at nine offsets
-       from 40 ns before to 5 us after the first trip (clk_min_high_ns);
-       every case stopped
-     - 15613 ns, 19021 ns, 12634 ns
+       from 40 ns before to 5 us after the first trip (row no_runt); every
+       case stopped
+     - 15725 ns, 19151 ns, 12667 ns
      - startup at tt, ss_cold and ff_hot
    * - C2
-     - Order of closing, VC side to VSS side and VSS side to chopper
-       (order_as_ns, order_sc_ns)
-     - 1.89 and 1.89 ns, 1.92 and 1.90 ns, 2.23 and 2.23 ns
-     - nonoverlap at tt, ff_hot and ss_cold
-
-The leak figure is from a signoff sim run of the leak bench at ff_hot,
-which the whole sign-off run leaves out because no row uses it. The other
-figures above are from the benches' runs in the whole sign-off run of CI.
-
-A runt of another cause than C1 was found by the temperature bench: at
--40 C in the ff process, on the slowest ramp (code 127), a second CLK
-pulse of about 1 ns follows each falling edge, because the kick of the P1
-chopper lifts a comparator output that is still near the input threshold
-of nonoverlap_gen. It is not fixed in this cut; the row temp_drift stays
-open at ff_hot, and the design notes give the cause and the fix to take.
+     - Order of closing, VC side to VSS side (row phase_order_as)
+     - 1.89 ns, 2.23 ns, 1.92 ns
+     - nonoverlap at tt, ss_cold and ff_hot
+   * - D1
+     - Shortest CLK pulse with a kick after each closing chopper (row
+       phase_kick)
+     - 998 ns, 994 ns, 997 ns
+     - nonoverlap at tt, ss_cold and ff_hot
+   * - D1
+     - Shortest CLK pulse over every code and temperature (row
+       clk_pulse_temp)
+     - 10827 ns, 13213 ns, 8658 ns
+     - temp at tt, ss_cold and ff_hot
+   * - D3
+     - First half-period against the settled one, EN step and supply ramp
+       (row first_half)
+     - -0.55 %, -0.89 %, +0.79 %
+     - startup at tt, ss_cold and ff_hot
+   * - D4
+     - CPU time of the whole of CI
+     - 144.6 minutes
+     - .ci/run on a clean clone, 8 cores
