@@ -37,7 +37,7 @@ XG2A VC1 P2S G2M VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 XG2B G2M P2S VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * Reset to the restart level VZ, stacked for low leakage
-XR1 VC RST NR VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ settles 10 pF in under 1 us
+XR1 VC RST NR VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ a few kOhm beside the 48 kOhm reset load
 XR2 NR RST VZ VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 .ends rotating_integrator

@@ -197,8 +197,8 @@ their state are listed below, with the run that covers each.
 
 The review's own figures are printed by the benches and carry no row of
 their own, except where a row is named. They come from the whole sign-off
-run of CI on a clean clone of the revision that drew the core (extracted
-integrator and comparator), unless another run is named.
+run of CI on a clean clone (commit 8d44ea1, extracted integrator and
+comparator), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -256,5 +256,6 @@ integrator and comparator), unless another run is named.
      - startup at tt, ss_cold and ff_hot
    * - D4
      - CPU time of the whole of CI
-     - 144.6 minutes
-     - .ci/run on a clean clone, 8 cores
+     - 166.9 minutes (28 minutes on 8 cores)
+     - .ci/run on a clean clone of the revision before the last
+       documentation change

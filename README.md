@@ -50,7 +50,7 @@ The macro's pins are listed below.
 
 ## 3 Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit d3bd78e, with the integrator and the comparator extracted from their drawn layout and every other block simulated from its schematic, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Nothing is signed off. That run ended SIGNOFF FAIL because three rows had no value: duty_mismatch (two mismatch runs stopped, now listed in signoff/pending), clk_pulse_supply (a missing reason in the configuration) and the stretch row jitter (its deck named devices of the comparator that the extracted netlist renumbers). The last two are mended, and their figures below come from that run's bench logs and from `signoff sim signoff/simrot.toml jitter --corner tt`. The rows of the model, the trim logic and its flow are not built yet.
+The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit 8d44ea1, with the integrator and the comparator extracted from their drawn layout and every other block simulated from its schematic, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: 21 of the 31 rows passed, and every row that failed is in signoff/pending. Nothing is signed off. duty_mismatch has no value because two of its 48 mismatch runs stopped in ngspice (design notes, section 1.5), and the rows of the model, the trim logic and its flow are not built yet. The parts of start_time, temp_drift and supply_drift named below by case, code or corner come from that run's bench logs.
 
 | Row | Limit | Result | Corner of the worst value |
 |---|---|---|---|
@@ -70,14 +70,14 @@ The figures below come from the whole sign-off run (`signoff run signoff/simrot.
 | comparator_delay, extracted | 156 ns | 104 to 116 ns, met | tt |
 | bias_start, and under 16 mismatch samples a corner | 10 us | 1.97 to 2.55 us, and 1.94 to 2.71 us, met | ss_cold |
 | vc_leak, leakage on VC, 16 samples (project row, plan's budget) | 0.8 nA | 4.95 to 6.51 nA, open | ff_hot |
-| jitter (stretch, estimate from .noise) | 0.1 % rms | 0.029 %, met | tt |
+| jitter (stretch, estimate from .noise) | 0.1 % rms | 0.028 to 0.031 %, met | ff_hot |
 | phase_order_as, phase_order_sc | 1 ns | 1.89 to 2.23 ns, met | tt |
 | phase_gap_p1p2, phase_gap_p2p1 | 5 to 20 ns | 12.4 to 14.5 ns, met | ff_hot |
 | phase_kick, shortest CLK pulse with a kick after each chopper | 900 ns | 994 to 998 ns, met | ss_cold |
 | model_range, model_trim, model_agree | | model not built, open | |
 | rtl_bench, rtl_reset, flow_setup, flow_hold, flow_route | | not built, open | |
 
-The drawn core has its own configuration, signoff/simrot_core.toml, which in the same run ended SIGNOFF PASS: zero DRC errors and an LVS match on both cells, and comparator_delay met on the extracted comparator at the three corners. The core measures 210.3 um by 76.1 um (about 0.016 mm2, from build/gds/core.gds); lvs gives 12932 um2 for rotating_integrator and 1593 um2 for chopped_comparator. The project's own script layout/kit_rules.py measures two of the kit's rules on the core: every N+ area outside an NWell lies within 10.5 um of a substrate tie (LU.b, limit 20 um), and no wide-metal space is violated. The whole of CI took 144.6 CPU-minutes and about 33 minutes on 8 cores. The design review's own figures are in the design review, section 3, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
+The drawn core has its own configuration, signoff/simrot_core.toml, which in the same run ended SIGNOFF PASS: zero DRC errors and an LVS match on both cells, and comparator_delay met on the extracted comparator at the three corners. The core measures 210.3 um by 76.1 um (about 0.016 mm2, from build/gds/core.gds); lvs gives 12932 um2 for rotating_integrator and 1593 um2 for chopped_comparator. The project's own script layout/kit_rules.py measures two of the kit's rules on the core: every N+ area outside an NWell lies within 10.5 um of a substrate tie (LU.b, limit 20 um), and no wide-metal space is violated. The whole of CI took 166.9 CPU-minutes and about 28 minutes on 8 cores. The design review's own figures are in the design review, section 3, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
 
 The drawn core is shown below (doc/core_layout.png, made by `make layout-plot` from build/gds/core.gds): the eight MIM units of CA and CB with the switch rows between them on the left, the comparator on the right.
 
