@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= osc
 
-.PHONY: all rtl netlists sim plot bench test check crossings clean
+.PHONY: all rtl netlists sim plot layout layout-plot bench test check crossings clean
 
 all: rtl
 
@@ -37,8 +37,6 @@ plot:
 	  "osc bench at tt, code 58, schematic (signoff run)"
 
 # Drawn core and its picture (KLayout's Python)
-.PHONY: layout layout-plot
-
 layout:
 	$(PYTHON_EXE) layout/core.py
 
