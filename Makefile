@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= osc
 
-.PHONY: all rtl netlists sim plot layout layout-plot bench test check crossings clean
+.PHONY: all rtl netlists sim plot layout layout-plot bench test check crossings curves clean
 
 all: rtl
 
@@ -60,9 +60,25 @@ check: rtl layout test
 # temperature, outside CI
 CROSSINGS := ss_cold_typ ff_hot_low ss_fast_passives ff_slow_passives
 crossings: rtl
-	status=0; for corner in $(CROSSINGS); do for bench in bias comparator leak nonoverlap osc; do \
+	status=0; for corner in $(CROSSINGS); do for bench in bias comparator leak nonoverlap kick osc; do \
 	  signoff sim crossings/simrot_crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$bench/$$corner || status=1; done; done; exit $$status
+
+# Datasheet curves from their own runs, outside CI (needs matplotlib); run
+# with -j to spread the runs over the cores
+CURVES     := build/curves/runs
+CURVE_RUNS := $(foreach corner,tt ss_cold ff_hot,$(foreach bench,temp temp_nominal supply,$(CURVES)/$(bench)/$(corner).done)) \
+              $(CURVES)/startup/tt.done $(CURVES)/model/tt.done
+
+$(CURVES)/%.done:
+	rm -rf $(CURVES)/$*
+	mkdir -p $(CURVES)/$*
+	signoff sim curves/simrot_curves.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --samples 0 \
+	  --out $(CURVES)/$* > $(CURVES)/$*.log
+	touch $@
+
+curves: $(CURVE_RUNS)
+	$(PYTHON) scripts/plot_curves.py $(CURVES) doc "make curves at $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

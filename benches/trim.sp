@@ -13,7 +13,7 @@ XDEN vdd 0 en_in en bench_driver
 * Tester clock, reset and start
 * The 16 MHz tester clock is a sine that the bridge squares at VDD/2. It
 * sets no breakpoints, so the macro is not stepped at each clock edge, and
-* the largest step of 10 ns samples each half-cycle at least twice.
+* the largest step of 20 ns samples each half-cycle at least once.
 VREF_CLK ref_in 0 SIN({vdd/2} {vdd/2} 16MEG)
 VRST rst_in 0 PWL(0 0 0.5u 0 0.502u {vdd})
 VSTART start_in 0 PWL(0 0 20u 0 20.002u {vdd})
@@ -23,9 +23,9 @@ AIN [ref_in rst_in start_in clk] [ref_d rst_d start_d osc_d] to_logic
 * One threshold: between two thresholds the bridge gives an unknown state,
 * and 0 to x and x to 1 are two posedges in trim_sar.
 .model to_logic adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-10 fall_delay=1e-10
-ASAR [ref_d rst_d start_d osc_d] [c6 c5 c4 c3 c2 c1 c0 done_d] search
+ASAR [ref_d rst_d start_d osc_d] [c6 c5 c4 c3 c2 c1 c0 done_d error_d] search
 .model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
-AOUT [c0 c1 c2 c3 c4 c5 c6 done_d] [b0 b1 b2 b3 b4 b5 b6 done] to_analog
+AOUT [c0 c1 c2 c3 c4 c5 c6 done_d error_d] [b0 b1 b2 b3 b4 b5 b6 done error] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * Code onto the TRIM pins through real drivers
@@ -41,7 +41,7 @@ set wr_vecnames
 * The run ends at the third rising edge of CLK after done, which closes the
 * two periods measured on the returned code, or at 1.1 ms.
 stop when v(done) > 0.95
-tran 10n 1.1m 0 10n
+tran 20n 1.1m 0 20n
 * CLK is high when done rises, so each count waits for a low first.
 let rises = 0
 while rises lt 3

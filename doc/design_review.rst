@@ -29,7 +29,7 @@ that printed them, in the form BENCH at CORNER.
        ss, -40 C, 1.08 V, so the plate of CA lags VC and the period grows.
      - serious
      - VC-side switches of a 16 um pMOS in 8 um fingers and a stacked
-       2 x 6 um nMOS. The 2 mV target is not met at ss_cold (section 3),
+       2 x 6 um nMOS. The 2 mV target is not met at ss_cold (section 4),
        because a wider pMOS takes more charge from the floating plate (D2).
      - osc prints plate_lag_mv, the largest VC to plate difference on the
        ramp (see section 2).
@@ -192,7 +192,114 @@ their state are listed below, with the run that covers each.
      - One target, 117 ns at every corner with the extracted core.
      - Row comparator_delay in both sign-off configurations.
 
-3 Figures of the review
+3 Cases of the later changes
+============================
+
+The changes made to the plan while the corners were closed and the model
+and the trim logic were built were read by one fresh reader given the
+specification and the plan. Those changes are the reset load of RREF, the
+request latch of nonoverlap_gen, the stacked rotation switches, the
+error output, start synchroniser and time-outs of trim_sar, and the way
+the model takes its parameters. The reader worked each case by hand and
+ran no simulation. The cases and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A fixed reset load of six units puts VC's rest level at 4.4 % of
+       VDD at code 0 and 2.3 % at code 127, while V0 does not move with
+       the code. The first half-period was 2.25 % long at code 127 and
+       ff_hot, so start_us there was 41.7 us, over the 40 us limit.
+     - serious
+     - The reset load gains half a unit for each thermometer segment in
+       RREF's path, so the rest level stays between 3.0 and 3.6 % of VDD
+       at every code. F1_FIX
+     - Row first_half and start_time at the nominal code; startup at
+       codes 0 and 127 at ss_cold and ff_hot, outside CI (design notes,
+       section 1.1).
+   * - F2
+     - The request latch looks at CMP again 43 to 55 ns after the new
+       chopper closes. Its worst case is fast logic with the slowest ramp
+       (ff, -40 C, 1.32 V, code 127), where the short pulse was seen.
+     - none found
+     - None needed.
+     - Row phase_kick on the kick bench, and the shortest CLK pulse rows
+       of osc, temp and supply.
+   * - F3
+     - READY acts on the request and on RST after the request latch, so a
+       fall of READY in P2, as in a supply dip that collapses the bias,
+       would end P2 at once and give a short CLK pulse.
+     - minor
+     - Not taken. READY falls only when the bias collapses, and no case
+       with a supply dip in P2 has been built or run.
+     - Not covered. The startup bench runs EN steps and a supply ramp
+       only.
+   * - F4
+     - The temp bench runs without mismatch, so it never sees the sample
+       that leaks 6.5 nA from VC at ff_hot, which by the plan's 0.25 %
+       per nA could cost 1.2 to 1.6 % at code 127.
+     - minor
+     - None. The nominal circuit leaks within about 1.5 nA of the worst
+       sample, and temp_drift at ff_hot is F4_TEMP against a limit of
+       2 %. The first cut lost 1.47 % at 13.5 nA (about 0.11 % per nA),
+       so the spread costs about 0.2 %.
+     - Row temp_drift at ff_hot and row vc_leak under 16 samples. The
+       temp bench has not been run on the worst leak sample.
+   * - F5
+     - While the floating plate sits at 2 VREF after a flip, 0.29 to
+       0.35 V above VDD, the opened pMOS at ff_hot takes charge from it,
+       and the loss grows with VDD, which the plan's supply budget does
+       not carry.
+     - minor
+     - None. The supply bench simulates the whole flip, so the loss is in
+       its figure.
+     - Row supply_drift at ff_hot, codes 0 and 127 (F5_SUPPLY).
+   * - F6
+     - trim_sar leaves DONE for idle as soon as start is low, so with a
+       start pulse shorter than the search, done is high for one
+       reference cycle and a tester that polls it can miss it.
+     - minor
+     - start is a level: it must stay high until done has been read, as
+       the datasheet's trim procedure says. code and error stay valid in
+       idle.
+     - rtl bench, whose searches hold start until done.
+   * - F7
+     - Searches ending at codes 0 and 127, a count of exactly 1000, a
+       restart in each state, a stopped oscillator and start held high
+       through reset were traced by hand.
+     - none found
+     - None needed.
+     - Rows rtl_bench and rtl_reset, trim_freq.
+   * - F8
+     - C + Cq is fitted at the nominal code, and the model is compared with
+       the transistors only there, so an error of the time constant at
+       other codes cannot show.
+     - minor
+     - None. Against the transistors at each corner's own temperature,
+       the model is off by -0.61 to +0.57 % at codes 0 and 127 (temp
+       curve runs against the model's corner parameters), inside the
+       1 % of the agreement row. The model gives the range margin about
+       0.5 % smaller than the transistors at ff_hot, so it errs safe.
+     - Row model_agree at the nominal code; the trim transfer curve of
+       the datasheet.
+   * - F9
+     - The ramp deck of the model bench had an ideal comparator between
+       the integrator and the phase generator, which the specification
+       does not allow, and the phase generator's delay was taken from an
+       ideal CMP edge.
+     - minor
+     - The ramp deck runs the drawn comparator (design notes,
+       section 1.8).
+     - Row model_agree at every corner.
+
+4 Figures of the review
 =======================
 
 The review's own figures are printed by the benches and carry no row of

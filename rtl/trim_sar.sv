@@ -6,14 +6,16 @@
 
 module trim_sar #(
     parameter int unsigned TARGET_COUNT = 1000,  // 2 periods of 32 kHz at a 16 MHz reference
-    parameter int unsigned COUNT_BITS   = 12
+    parameter int unsigned COUNT_BITS   = 12,
+    parameter int unsigned LIMIT_COUNT  = 5      // 0.5 %, the trim tolerance
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       start,
     input  logic       osc_clk,
     output logic [6:0] code,
-    output logic       done
+    output logic       done,
+    output logic       error
 );
 
     typedef enum logic [2:0] {IDLE, ALIGN, COUNT, DECIDE, FINAL, DONE} state_t;
@@ -29,8 +31,24 @@ module trim_sar #(
 
     assign osc_rise = osc_sync[1] & ~osc_sync[2];
 
+    // Start synchroniser
+    // A restart acts on the rising edge of start, so start is synchronised
+    // like the oscillator clock before it reaches the state registers.
+    logic [2:0] start_sync;
+    logic       start_level;
+    logic       start_rise;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) start_sync <= '0;
+        else        start_sync <= {start_sync[1:0], start};
+    end
+
+    assign start_level = start_sync[1];
+    assign start_rise  = start_sync[1] & ~start_sync[2];
+
     // Search state
     state_t                state;
+    logic                  launch;
     logic [6:0]            result;
     logic [6:0]            trial;
     logic [2:0]            bit_index;
@@ -40,10 +58,40 @@ module trim_sar #(
     logic [COUNT_BITS-1:0] count_low;   // count of code `result`
     logic [COUNT_BITS-1:0] count_high;  // count of code `result + 1`
     logic                  final_step;
+    logic                  failed;
+    logic [6:0]            nearest_code;
+    logic [COUNT_BITS-1:0] nearest_count;
 
     function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] value);
         return (value > TARGET_COUNT) ? value - TARGET_COUNT : TARGET_COUNT - value;
     endfunction
+
+    // An end code still more than LIMIT_COUNT away means the oscillator lies
+    // outside the trim range. Inside the range the end code lands within half
+    // a step (0.37 % at code 0) and one count of the target, under the limit.
+    function automatic logic out_of_range(input logic [6:0]            value,
+                                          input logic [COUNT_BITS-1:0] counted);
+        return (value == 7'd0 || value == 7'd127) && distance(counted) > LIMIT_COUNT;
+    endfunction
+
+    // A search starts on start high in IDLE, or on a rising start in any
+    // other state, which abandons the search under way.
+    assign launch = (state == IDLE) ? start_level : start_rise;
+
+    // nearest of the two neighbouring codes
+    always_comb begin
+        nearest_code  = result;
+        nearest_count = (trial == result) ? measured : count_low;
+        if (trial == result) begin
+            if (distance(measured) > distance(count_high)) begin
+                nearest_code  = trial + 1'b1;
+                nearest_count = count_high;
+            end
+        end else if (distance(measured) < distance(count_low)) begin
+            nearest_code  = trial;
+            nearest_count = measured;
+        end
+    end
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -57,39 +105,53 @@ module trim_sar #(
             count_low  <= '0;
             count_high <= '0;
             final_step <= 1'b0;
+            failed     <= 1'b0;
+        end else if (launch) begin
+            result     <= '0;
+            trial      <= 7'b100_0000;
+            bit_index  <= 3'd6;
+            final_step <= 1'b0;
+            edges      <= '0;
+            count      <= '0;
+            failed     <= 1'b0;
+            state      <= ALIGN;
         end else begin
             case (state)
-                IDLE: if (start) begin
-                    result     <= '0;
-                    trial      <= 7'b100_0000;
-                    bit_index  <= 3'd6;
-                    final_step <= 1'b0;
-                    edges      <= '0;
-                    state      <= ALIGN;
-                end
-
                 // first window starts on an oscillator edge
-                ALIGN: if (osc_rise) begin
-                    count <= '0;
-                    edges <= '0;
-                    state <= COUNT;
+                ALIGN: begin
+                    if (osc_rise) begin
+                        count <= '0;
+                        edges <= '0;
+                        state <= COUNT;
+                    end else if (count == '1) begin
+                        failed <= 1'b1;
+                        state  <= DONE;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
                 end
 
                 // reference cycles over two oscillator periods
                 // The next window starts on the edge that ends this one. The code
                 // changes two reference cycles later, so the periods counted next
-                // already run on it.
+                // already run on it. A window that reaches the top of the counter
+                // ends the search with error.
                 COUNT: begin
-                    if (count != '1) count <= count + 1'b1;
-                    if (osc_rise) begin
-                        if (edges == 2'd1) begin
-                            measured <= (count != '1) ? count + 1'b1 : count;
-                            count    <= '0;
-                            edges    <= '0;
-                            if (final_step) state <= FINAL;
-                            else            state <= DECIDE;
-                        end else begin
-                            edges <= edges + 1'b1;
+                    if (count == '1) begin
+                        failed <= 1'b1;
+                        state  <= DONE;
+                    end else begin
+                        count <= count + 1'b1;
+                        if (osc_rise) begin
+                            if (edges == 2'd1) begin
+                                measured <= count + 1'b1;
+                                count    <= '0;
+                                edges    <= '0;
+                                if (final_step) state <= FINAL;
+                                else            state <= DECIDE;
+                            end else begin
+                                edges <= edges + 1'b1;
+                            end
                         end
                     end
                 end
@@ -107,8 +169,10 @@ module trim_sar #(
                         // A plain search stops up to one step away, so the neighbour is measured too.
                         final_step <= 1'b1;
                         if (measured < TARGET_COUNT) begin
-                            if (trial == 7'd127) state <= DONE;
-                            else begin
+                            if (trial == 7'd127) begin
+                                failed <= out_of_range(trial, measured);
+                                state  <= DONE;
+                            end else begin
                                 trial <= trial + 1'b1;
                                 state <= COUNT;
                             end
@@ -123,24 +187,22 @@ module trim_sar #(
                     end
                 end
 
-                // nearest of the two neighbouring codes
                 FINAL: begin
-                    if (trial == result) begin
-                        if (distance(measured) > distance(count_high)) result <= trial + 1'b1;
-                    end else begin
-                        if (distance(measured) < distance(count_low)) result <= trial;
-                    end
-                    state <= DONE;
+                    result <= nearest_code;
+                    failed <= out_of_range(nearest_code, nearest_count);
+                    state  <= DONE;
                 end
 
-                DONE: if (!start) state <= IDLE;
+                DONE: if (!start_level) state <= IDLE;
 
+                // IDLE waits for launch
                 default: state <= IDLE;
             endcase
         end
     end
 
-    assign code = (state == DONE || state == IDLE) ? result : trial;
-    assign done = (state == DONE);
+    assign code  = (state == DONE || state == IDLE) ? result : trial;
+    assign done  = (state == DONE);
+    assign error = failed;
 
 endmodule

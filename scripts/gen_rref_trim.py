@@ -11,7 +11,8 @@ from pathlib import Path
 UNIT = "rppd w=1u l=30.95u b=0"            # 8.07 kOhm, one LSB
 FIXED_PPD = ("rppd w=1u l=462u b=0", 8)    # 8 x 119.4 kOhm
 FIXED_HIGH = ("rhigh w=1u l=61u b=0", 1)   # 87 kOhm, first-order TC null
-RESET_UNITS = 6                            # reset load on VZ, 3.1 % of RREF at code 58
+RESET_FIXED = 4                            # reset load units, plus half a unit
+RESET_SWITCH = "sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u"
 
 # Shorting switches
 SWITCH = "sg13_lv_pmos w=12u l=0.13u ng=3 as=1.2p ad=1.2p ps=14.4u pd=14.4u"
@@ -167,10 +168,20 @@ def lines():
     # While RST holds VC on VZ, RREF runs into these units, so VC rests near
     # the restart voltage V0 of the settled cycle and the distributed
     # capacitance of RREF is already charged when the first ramp starts.
-    # V0 is 2.0 % of VDD at ss_cold and 3.3 % at ff_hot, so the level sits
-    # between them.
-    out += ["", "* Reset load, RREF units to VSS"]
-    out += unit_chain(RESET_UNITS, "VZ", "VSS")
+    # Half a unit for each thermometer segment in the path keeps the rest
+    # level between 3.0 and 3.6 % of VDD at every code. A fixed load of six
+    # units gave 4.3 to 4.5 % at code 0 and 2.3 % at code 127, and the first
+    # half-period at code 127 came out 2.3 % long at ff_hot.
+    out += ["", "* Reset load, about 3.2 % of RREF at every code"]
+    out += unit_chain(RESET_FIXED, "VZ", "Z0")
+    out.append(f"XRZH_a Z0 Z1 VSS {UNIT}")
+    out.append(f"XRZH_b Z0 Z1 VSS {UNIT}")
+    for k in range(1, 8):
+        top, bottom = f"Z{k}", "VSS" if k == 7 else f"Z{k + 1}"
+        out.append(f"XRZ{k}_a {top} {bottom} VSS {UNIT}")
+        out.append(f"XRZ{k}_b {top} {bottom} VSS {UNIT}")
+        out.append(f"XMZ{k} {top} DN{k} {bottom} VSS {RESET_SWITCH}  $ on shorts the half unit")
+    out.append("")
     out += ["", "* Wire estimate", "CW_TOP N0 VSS 20f", "", ".ends rref_trim", ""]
     return out
 

@@ -16,15 +16,13 @@ class MeasureError(ValueError):
 # Waveform files
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path):
+    """Lower-case header names and the rows of numbers of a wrdata file, at least two rows."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such waveform file")
+        raise MeasureError(f"{path}: no such file")
     lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if len(names) < 2 or names[0].lower() != "time":
-        raise MeasureError(f"{path}: the first line names no time column")
+    names = [name.lower() for name in lines[0].split()]
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -39,9 +37,19 @@ def read_wrdata(path):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: values are not finite, or time runs backwards")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values are not finite")
+    return names, data
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    names, data = read_columns(path)
+    if len(names) < 2 or names[0] != "time":
+        raise MeasureError(f"{path}: the first line names no time column")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 # ----------------------------------------------------------------------------

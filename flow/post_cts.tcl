@@ -1,0 +1,13 @@
+# ============================================================================
+# post_cts.tcl  --  timing repair on the built clock tree
+# ============================================================================
+
+set ::clock_tree_built 1
+source $::env(TRIM_SAR_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

@@ -30,12 +30,12 @@ The blocks are listed in the next table. Each is one SPICE subcircuit in circuit
 | Cell | Function |
 |---|---|
 | divider_ref | 32 + 55 equal rhigh units, VREF = 55/87 VDD, 1.5 pF decoupling, enable switch |
-| rref_trim | RREF from VDD to VC: fixed rppd and rhigh part, 7 thermometer and 4 binary rppd segments with pMOS shorting switches, and a reset load of six RREF units on VZ |
+| rref_trim | RREF from VDD to VC: fixed rppd and rhigh part, 7 thermometer and 4 binary rppd segments with pMOS shorting switches, and a reset load on VZ that follows the thermometer code |
 | rotating_integrator | CB 5 pF, CA as two anti-parallel 2.5 pF halves, four rotation switches with stacked nMOS, stacked reset switch from VC to VZ (drawn) |
 | chopped_comparator | transmission-gate chopper, nMOS pair with pMOS mirror load, common-source second stage (drawn) |
 | beta_bias | 100 nA reference with rppd resistor, start-up, READY flag |
 | nonoverlap_gen | RUN latch on EN, request latch blanked for 43 to 55 ns after each chopper closes, ordered non-overlapping phases, CLK buffer |
-| trim_sar (rtl/) | successive-approximation trim against a 16 MHz tester clock |
+| trim_sar (rtl/) | successive-approximation trim against a 16 MHz tester clock, with an error output for a part outside the trim range or a stopped clock |
 
 ## 2 Pins
 
@@ -89,7 +89,7 @@ The waveforms of the osc bench at tt are plotted below (doc/osc_tt.png, made by 
 
 ## 4 Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, installed on the project's machines), ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python module and the kit's PCells, Icarus Verilog 13 with ngspice's d_cosim library, GNU make and Python 3 with NumPy, klayout and pytest. `.ci/run` installs the Python packages and make where they are missing, and prints the CPU time of the whole run.
+The project needs these tools on the PATH: `signoff` (the sign-off command, installed on the project's machines), ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python module and the kit's PCells, Icarus Verilog 13 with ngspice's d_cosim library, the OpenROAD flow scripts at $FLOW_HOME with the ihp-sg13g2 platform, GNU make and Python 3 with NumPy, klayout and pytest. `.ci/run` installs the Python packages and make where they are missing, and prints the CPU time of the whole run. The datasheet's curves (`make curves`, outside CI) also need matplotlib.
 
 Two commands do everything on a fresh machine:
 
@@ -105,10 +105,13 @@ Two commands do everything on a fresh machine:
 | circuits/ | one subcircuit per block, and the top level simrot_osc.sp |
 | benches/ | ngspice decks of the benches and their post scripts |
 | simrot/ | measurement code used by the post scripts |
-| rtl/ | trim_sar in SystemVerilog |
+| rtl/ | trim_sar in SystemVerilog and its self-checking testbench |
+| model/ | the real-number model of the oscillator, its testbench with trim_sar, and a transfer printer for the curves |
+| flow/ | the script, configuration and SDC that take trim_sar through the OpenROAD flow |
+| curves/ | configuration and deck of the runs behind the datasheet's curves, outside CI |
 | layout/ | core.py, the klayout.db script that draws the core, and kit_rules.py, which measures LU.b and the wide-metal space |
-| scripts/ | generators of the two regular netlists, rref_trim.sp and divider_ref.sp, and of the two plots |
+| scripts/ | generators of the two regular netlists, rref_trim.sp and divider_ref.sp, the model and rtl benches, and the plot scripts |
 | signoff/ | sign-off configurations of the macro (simrot) and of the drawn core (simrot_core), the locked limits and the open items |
 | crossings/ | configuration of the crossings run, outside sign-off |
-| tests/ | tests of the measurement code and of the kit rule script, with their cases, and the planted faults |
-| doc/ | design review and design notes |
+| tests/ | tests of the measurement code, the model, the benches' readers and the kit rule script, with their cases, and the planted faults |
+| doc/ | datasheet, design review, design notes and the plots |
