@@ -19,9 +19,10 @@ CLOAD clk 0 50f
 
 .save v(clk) i(vdd) v(xdut.vc) v(xdut.xint.vc1) v(xdut.xint.vc2) v(xdut.rst)
 
-* Truncation tolerance 5 instead of 7: two ss_cold mismatch samples stopped
-* with a timestep too small at a comparator trip, and ran through with it.
-.option trtol=5
+* Truncation tolerance 3 instead of the default 7: ss_cold mismatch samples
+* stopped with a timestep too small at a comparator trip at 7 and at 5, and
+* all sixteen ran through at 3 (design notes, section 1.5).
+.option trtol=3
 
 .control
 * Run to the second rising edge of CLK, or to 200 us. The thresholds lie

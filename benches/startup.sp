@@ -29,6 +29,10 @@ XDEN vdd 0 en_in en bench_driver
 XDUT vdd 0 en t0 t1 t2 t3 t4 t5 t6 clk simrot_osc
 CLOAD clk 0 50f
 
+* Truncation tolerance 3, as in the osc bench: case A at ss_cold stopped
+* with a timestep too small at its first comparator trip at the default 7.
+.option trtol=3
+
 .save v(clk) v(en) v(vdd) v(xdut.rst)
 
 .control

@@ -69,7 +69,8 @@ The blocks are listed in the following table.
    * - rref_trim
      - RREF from VDD to VC: a fixed rppd and rhigh part, seven
        thermometer and four binary rppd segments with pMOS shorting
-       switches, and a reset load of six RREF units on VZ
+       switches, and a reset load on VZ of four and a half RREF units
+       plus half a unit for each thermometer segment in RREF's path
    * - rotating_integrator
      - CB 5 pF, CA as two anti-parallel 2.5 pF halves, four rotation
        switches with stacked nMOS, stacked reset switch from VC to VZ
@@ -247,10 +248,11 @@ that the part lies outside the trim range.
 
 When EN rises, the bias block starts and raises READY once its current has
 settled. Until then the phase generator holds RST, which keeps VC on the
-reset node VZ. RREF already runs into the reset load of six RREF units
-there, so VC rests near V0 and RREF's own capacitance is charged when the
-first ramp starts. The first half-period then lies within 1 % of the
-settled one at the nominal code, and the first CLK edge can be counted.
+reset node VZ. RREF already runs into the reset load there, which grows
+with RREF's thermometer segments, so VC rests at 3.0 to 3.6 % of VDD, near
+V0, at every code, and RREF's own capacitance is charged when the first
+ramp starts. The first half-period then lies within 1 % of the settled
+one, and the first CLK edge can be counted.
 After a supply ramp with EN high the same sequence runs once READY rises.
 
 When EN falls during P1, the macro stops at once in P1. When it falls in

@@ -146,8 +146,9 @@ their state are listed below, with the run that covers each.
      - The first half-period is 2.25 % long, so the first edge does not
        count and start_time at tt is 39.1 us.
      - serious
-     - While RST holds VC, RREF runs into a reset load of six RREF units,
-       so VC rests near V0 and RREF is charged when the first ramp starts.
+     - While RST holds VC, RREF runs into a reset load of about six RREF
+       units (trimmed with the code, case F1), so VC rests near V0 and
+       RREF is charged when the first ramp starts.
      - Row first_half (at most 1 %) and start_time on the startup bench.
    * - D4
      - The whole sign-off took 263 CPU-minutes, which does not fit CI's
