@@ -34,7 +34,7 @@ sim:
 plot:
 	signoff sim $(CONFIG) osc --corner tt --samples 0 --out build/plot
 	$(PYTHON) scripts/plot_osc.py build/plot/spec/osc/tt/osc.txt doc/osc_tt.png \
-	  "osc bench at tt, code 58, schematic (signoff run)"
+	  "osc bench at tt, code 58, extracted core, make plot at $$(git rev-parse --short HEAD)"
 
 # Drawn core and its picture (KLayout's Python)
 layout:

@@ -190,18 +190,152 @@ and 1.2 V.
 3.1 Characteristics
 -------------------
 
-The following table gives the figures at each corner, with the
-specification's limit, the source of each figure and the bench that
+The following table gives the figures at each corner, the slow, typical
+and fast conditions of the specification (its minimum, typical and
+maximum), with the specification's limit, the source of each figure and the bench that
 printed it. Transistor figures are simulated with the integrator and the
 comparator extracted from their layout and the other blocks from their
 schematics.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 14 23
+
+   * - Characteristic
+     - ss_cold
+     - tt
+     - ff_hot
+     - Limit
+     - Source, bench
+   * - Frequency at the nominal code 58 (kHz)
+     - 26.11
+     - 31.82
+     - 39.50
+     - 31.04 to 32.96 at tt, 20 to 45
+     - extracted, osc
+   * - Frequency at code 0, 27 C (kHz)
+     - 37.70
+     - 46.04
+     - 57.58
+     -
+     - extracted, temp
+   * - Frequency at code 127, 27 C (kHz)
+     - 19.19
+     - 23.28
+     - 28.89
+     -
+     - extracted, temp
+   * - Trimmed frequency at the returned code (kHz)
+     -
+     - 31.99 (code 57)
+     -
+     - 31.84 to 32.16
+     - extracted with trim_sar, trim
+   * - Duty cycle (%)
+     - 50.01
+     - 50.04
+     - 50.03
+     - 45 to 55
+     - extracted, osc
+   * - Duty cycle over 16 mismatch samples (%)
+     - 48.47 to 50.73 over the three corners
+     -
+     -
+     - 45 to 55
+     - extracted, osc
+   * - Supply current, running (uA)
+     - 1.394
+     - 1.764
+     - 2.822
+     - 4 at tt (2, stretch)
+     - extracted, osc
+   * - Frequency change over -40 to 105 C, codes 0 and 127 (%)
+     - 0.74
+     - 0.57
+     - 0.56
+     - 2
+     - extracted, temp
+   * - Frequency change over 1.08 to 1.32 V, codes 0 and 127 (%)
+     - 0.15
+     - 0.12
+     - 0.33
+     - 0.5
+     - extracted, supply
+   * - Start-up time, EN step and 10 us supply ramp (us)
+     - 27.6
+     - 23.1
+     - 19.2
+     - 40
+     - extracted, startup
+   * - First half-period against the settled one (%)
+     - -0.93
+     - -0.59
+     - +0.74
+     - 1
+     - extracted, startup
+   * - Shortest CLK high pulse when EN falls about the first trip (us)
+     - 19.15
+     - 15.72
+     - 12.67
+     - 1 or more
+     - extracted, startup
+   * - Bias start-up, nominal (us)
+     - 2.55
+     - 2.28
+     - 1.97
+     - 10
+     - schematic, bias
+   * - Comparator delay on the ramp (ns)
+     - 113
+     - 116
+     - 104
+     - 156
+     - extracted, comparator
+   * - Period jitter, rms, estimate (%)
+     - 0.028
+     - 0.029
+     - 0.031
+     - 0.1 (stretch)
+     - extracted, jitter
+   * - Leakage on VC at VREF, 16 samples (nA)
+     -
+     -
+     - 4.95 to 6.51
+     - 0.8 (plan's budget), missed
+     - extracted, leak
+   * - Margin of 32 kHz inside the trim range (%)
+     - 16.74
+     - 27.05
+     - 9.72
+     - 5
+     - model, model
+   * - Model frequency error at the returned code (%)
+     - 0.207
+     - 0.028
+     - 0.044
+     - 0.5
+     - model, model
+   * - Model period against the transistors at code 58 (%)
+     - 0.097
+     - 0.006
+     - 0.050
+     - 1
+     - model against extracted, model
 
 3.2 Source of the figures
 -------------------------
 
-RESULTS_RUN
+All figures of section 3.1 come from one run: the whole sign-off
+(``signoff run signoff/simrot.toml``) that ``.ci/run`` made on a clean clone
+of commit af43d56. It ended SIGNOFF OPEN with 30 of 31 rows met; the row
+missed is the leakage on VC, which is the plan's budget and not one of the
+specification's limits, and stands in signoff/pending. Nothing is signed
+off. "extracted" means the macro with the integrator and the comparator
+extracted from their layout and the divider, RREF, bias and phase
+generator from their schematics; "schematic" a bench of that block alone;
+"model" the real-number model with the parameters that the model bench
+measured at that corner. Frequencies at codes 0 and 127 are taken at
+27 C with the process and supply of each corner (temp bench).
 
 4 Area
 ======
@@ -211,8 +345,8 @@ The drawn core holds the integrator and the comparator and measures
 ``make layout``). LVS gives 12932 um2 of cell area for
 rotating_integrator and 1593 um2 for chopped_comparator. The divider,
 RREF, bias and phase generator are schematics without layout, so the area
-of the whole macro is not known yet. The routed trim_sar is AREA_TRIM in
-the flow's own report.
+of the whole macro is not known yet. The routed trim_sar holds 12392 um2 of standard cells in a core of
+33530 um2 (37 % utilisation), in the flow's own report of the same run.
 
 5 Trim procedure
 ================
@@ -235,7 +369,38 @@ Each trial takes two CLK periods, and the code changes on the CLK edge
 that ends a window, so no settle period is needed. Eight windows and the
 first alignment take about 0.5 ms, as listed below.
 
-TRIM_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 18 34
+
+   * - Run
+     - Corner
+     - Code
+     - Frequency (kHz)
+     - done
+   * - model with trim_sar
+     - ss_cold
+     - 23
+     - 31.934
+     - 545.6 us after enable and start
+   * - model with trim_sar
+     - tt
+     - 57
+     - 31.991
+     - 516.2 us after enable and start
+   * - model with trim_sar
+     - ff_hot
+     - 102
+     - 31.986
+     - 510.9 us after enable and start
+   * - macro (extracted) with trim_sar
+     - tt
+     - 57
+     - 31.990
+     - 513.6 us after enable, start at 20 us
+
+These come from the model and trim benches of the run named in section
+3.2.
 
 error is set, with done, when no CLK edge arrives within 4095 reference
 cycles (256 us) or a window reaches 4095 counts, so a stopped or very slow
@@ -251,8 +416,13 @@ settled. Until then the phase generator holds RST, which keeps VC on the
 reset node VZ. RREF already runs into the reset load there, which grows
 with RREF's thermometer segments, so VC rests at 3.0 to 3.6 % of VDD, near
 V0, at every code, and RREF's own capacitance is charged when the first
-ramp starts. The first half-period then lies within 1 % of the settled
-one, and the first CLK edge can be counted.
+ramp starts. At the nominal code the first half-period then lies within
+1 % of the settled one at every corner, and the first CLK edge can be
+counted. At the ends of the trim range it misses by up to 2 % (-1.97 % at
+code 0 and ss_cold, +1.54 % at code 127 and ff_hot), because V0 moves with
+the corner and the rest level does not. The first edge still counts, as
+the start-up time allows 2 %, and the start-up time there is 34.6 us or
+less (startup bench at codes 0 and 127, design notes, section 1.1).
 After a supply ramp with EN high the same sequence runs once READY rises.
 
 When EN falls during P1, the macro stops at once in P1. When it falls in
@@ -262,4 +432,51 @@ CLK is therefore never shorter than a half-cycle, and it rests low.
 7 Curves
 ========
 
-CURVES
+The curves below were drawn by scripts/plot_curves.py (``make curves``,
+outside CI) from runs of the sign-off benches under
+curves/simrot_curves.toml, with the integrator and the comparator
+extracted from their layout; each names its run in its lower left corner.
+
+7.1 Frequency against temperature
+---------------------------------
+
+The first figure shows the change of frequency from its value at 27 C over
+-40 to 105 C, at codes 0, 58 and 127, at the supply of each corner's
+process (temp bench at codes 0 and 127, temp_nominal deck at code 58).
+
+.. image:: freq_temperature.png
+
+7.2 Frequency against supply
+----------------------------
+
+The next figure shows the change of frequency from its value at 1.2 V over
+1.08 to 1.32 V, at codes 0 and 127 and each corner's temperature (supply
+bench).
+
+.. image:: freq_supply.png
+
+7.3 Start-up
+------------
+
+The next figure shows VDD, EN, RST and CLK at tt and code 58, after an EN
+step on a settled supply and after a 10 us supply ramp with EN high
+(startup bench).
+
+.. image:: startup.png
+
+7.4 Trim transfer
+-----------------
+
+The next figure shows the frequency against the trim code at tt from the
+model with the parameters of the model bench, and the transistor figures
+at codes 0, 58 and 127 at 27 C.
+
+.. image:: trim_transfer.png
+
+7.5 Drawn core
+--------------
+
+The last figure shows the drawn core, the integrator and the comparator,
+from build/gds/core.gds (scripts/plot_layout.py, ``make layout-plot``).
+
+.. image:: core_layout.png

@@ -155,7 +155,9 @@ their state are listed below, with the run that covers each.
        120 minutes on two cores.
      - serious
      - Runs end at the edge that closes their measurement, the trim search
-       has no settle period, the nonoverlap bench is one block.
+       has no settle period, the nonoverlap bench is one block. Still not
+       met: the last run took 339.4 CPU-minutes (section 4), and the
+       attempts to cut it are in the design notes, section 1.5.
      - The CPU time that .ci/run prints.
    * - D5
      - The osc bench at ss_cold stopped with a 100 ns largest step.
@@ -221,7 +223,13 @@ ran no simulation. The cases and their state are listed below.
      - serious
      - The reset load gains half a unit for each thermometer segment in
        RREF's path, so the rest level stays between 3.0 and 3.6 % of VDD
-       at every code. F1_FIX
+       at every code. With it, start_us at code 127 and ff_hot is 24.1 us.
+       The first half-period at the ends of the range still misses 1 %
+       (-1.97 % at code 0 and ss_cold, +1.54 % at code 127 and ff_hot),
+       because V0 moves with the corner (2.0 to 3.3 % of VDD) and the
+       rest level does not. That is within the 2 % under which
+       start_time counts the first edge, and start_us stays at 34.6 us or
+       less.
      - Row first_half and start_time at the nominal code; startup at
        codes 0 and 127 at ss_cold and ff_hot, outside CI (design notes,
        section 1.1).
@@ -248,7 +256,7 @@ ran no simulation. The cases and their state are listed below.
        per nA could cost 1.2 to 1.6 % at code 127.
      - minor
      - None. The nominal circuit leaks within about 1.5 nA of the worst
-       sample, and temp_drift at ff_hot is F4_TEMP against a limit of
+       sample, and temp_drift at ff_hot is 0.56 % against a limit of
        2 %. The first cut lost 1.47 % at 13.5 nA (about 0.11 % per nA),
        so the spread costs about 0.2 %.
      - Row temp_drift at ff_hot and row vc_leak under 16 samples. The
@@ -261,7 +269,7 @@ ran no simulation. The cases and their state are listed below.
      - minor
      - None. The supply bench simulates the whole flip, so the loss is in
        its figure.
-     - Row supply_drift at ff_hot, codes 0 and 127 (F5_SUPPLY).
+     - Row supply_drift at ff_hot, codes 0 and 127 (0.33 % and 0.30 % against 0.5 %).
    * - F6
      - trim_sar leaves DONE for idle as soon as start is low, so with a
        start pulse shorter than the search, done is high for one
@@ -305,7 +313,7 @@ ran no simulation. The cases and their state are listed below.
 
 The review's own figures are printed by the benches and carry no row of
 their own, except where a row is named. They come from the whole sign-off
-run of CI on a clean clone (commit 8d44ea1, extracted integrator and
+run of CI on a clean clone (commit af43d56, extracted integrator and
 comparator), unless another run is named.
 
 .. list-table::
@@ -341,7 +349,7 @@ comparator), unless another run is named.
      - Shortest CLK high pulse of the macro with EN falling at nine offsets
        from 40 ns before to 5 us after the first trip (row no_runt); every
        case stopped
-     - 15725 ns, 19151 ns, 12667 ns
+     - 15725 ns, 19151 ns, 12668 ns
      - startup at tt, ss_cold and ff_hot
    * - C2
      - Order of closing, VC side to VSS side (row phase_order_as)
@@ -351,7 +359,7 @@ comparator), unless another run is named.
      - Shortest CLK pulse with a kick after each closing chopper (row
        phase_kick)
      - 998 ns, 994 ns, 997 ns
-     - nonoverlap at tt, ss_cold and ff_hot
+     - kick at tt, ss_cold and ff_hot
    * - D1
      - Shortest CLK pulse over every code and temperature (row
        clk_pulse_temp)
@@ -360,10 +368,10 @@ comparator), unless another run is named.
    * - D3
      - First half-period against the settled one, EN step and supply ramp
        (row first_half)
-     - -0.55 %, -0.89 %, +0.79 %
+     - -0.59 %, -0.93 %, +0.74 %
      - startup at tt, ss_cold and ff_hot
    * - D4
      - CPU time of the whole of CI
-     - 166.9 minutes (28 minutes on 8 cores)
-     - .ci/run on a clean clone of the revision before the last
-       documentation change
+     - 339.4 minutes (56 minutes on 8 cores), over the 180 allowed
+       (open item ci_cpu_time in signoff/pending)
+     - .ci/run on a clean clone of commit af43d56
