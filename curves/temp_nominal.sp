@@ -17,7 +17,7 @@ CLOAD clk 0 50f
 .save v(clk)
 
 * Truncation tolerance of the osc bench
-.option trtol=5
+.option trtol=3
 
 .control
 * 100 us holds two rising edges after the first at every corner

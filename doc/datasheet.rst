@@ -29,7 +29,7 @@ charge on CB and VC restarts near V0 (2 to 4 % of VDD) without a reset
 switch. The comparator inputs are exchanged with the phase, so its offset
 lengthens one half-cycle and shortens the other by the same time and
 cancels in the period. RREF has a 7-bit trim (three thermometer and four
-binary bits) over 0.70 to 1.36 of its nominal value. The trim logic
+binary bits) over 0.69 to 1.37 of its value at the nominal code (model bench at tt). The trim logic
 trim_sar finds the code against a 16 MHz tester clock by successive
 approximation, and the code is then held in the microcontroller's own
 storage and applied to T0 to T6.

@@ -2,7 +2,7 @@
 
 simrot-clock is a 32 kHz always-on clock macro for the 1.2 V domain (1.08 to 1.32 V) of an SG13G2 microcontroller, drawn to replace the crystal on low-cost parts. It is a self-referenced relaxation oscillator. A reference resistor RREF charges a 10 pF MIM capacitance towards VDD, and a chopped comparator ends each half-cycle when the capacitor voltage VC reaches VREF = 0.632 VDD from a resistor divider. Both thresholds scale with VDD, so the period is set by RREF and CREF alone.
 
-The integrator rotates its capacitors. CB stays between VC and VSS, and CA is flipped between VC and VSS at every trip, so its charge cancels that of CB and VC restarts near zero (the restart voltage V0, about 2 to 3 % of VDD) without a reset switch. The comparator inputs are exchanged with the phase, so its offset lengthens one half-cycle and shortens the other by the same time and cancels in the period. A 7-bit trim of RREF (3 thermometer and 4 binary bits) covers 0.70 to 1.36 of the nominal resistance, and a SystemVerilog successive-approximation search finds the code against a tester clock.
+The integrator rotates its capacitors. CB stays between VC and VSS, and CA is flipped between VC and VSS at every trip, so its charge cancels that of CB and VC restarts near zero (the restart voltage V0, about 2 to 3 % of VDD) without a reset switch. The comparator inputs are exchanged with the phase, so its offset lengthens one half-cycle and shortens the other by the same time and cancels in the period. A 7-bit trim of RREF (3 thermometer and 4 binary bits) covers 0.69 to 1.37 of the resistance at the nominal code (model bench at tt), and a SystemVerilog successive-approximation search finds the code against a tester clock.
 
 ## 1 Block diagram
 
