@@ -81,7 +81,9 @@ that printed them, in the form BENCH at CORNER.
      - The model omits the restart voltage V0.
      - serious
      - The model carries Cq and V0 from block runs.
-     - Not built yet. Row model_agree stays open in the pending list.
+     - The model bench measures Cq and V0 from a transient of rref_trim
+       with the extracted integrator at each corner; row model_agree
+       (0.006 to 0.097 %, CI run of af43d56).
    * - R10
      - The temperature budget did not close as written.
      - minor
@@ -156,7 +158,7 @@ their state are listed below, with the run that covers each.
      - serious
      - Runs end at the edge that closes their measurement, the trim search
        has no settle period, the nonoverlap bench is one block. Still not
-       met: the last run took 339.4 CPU-minutes (section 4), and the
+       met: the last runs took 339.4 and 314.2 CPU-minutes (section 4), and the
        attempts to cut it are in the design notes, section 1.5.
      - The CPU time that .ci/run prints.
    * - D5
@@ -372,6 +374,7 @@ comparator), unless another run is named.
      - startup at tt, ss_cold and ff_hot
    * - D4
      - CPU time of the whole of CI
-     - 339.4 minutes (56 minutes on 8 cores), over the 180 allowed
-       (open item ci_cpu_time in signoff/pending)
-     - .ci/run on a clean clone of commit af43d56
+     - 339.4 minutes (56 minutes on 8 cores), and 314.2 minutes (50
+       minutes) alone on the machine, over the 180 allowed (open item
+       ci_cpu_time in signoff/pending)
+     - .ci/run on clean clones of commits af43d56 and a9e44f0
