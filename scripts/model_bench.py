@@ -69,14 +69,6 @@ def run_model(folder, parameters, nominal):
     return model_fit.read_prints(log, names)
 
 
-def nominal_code():
-    text = (ROOT / "benches" / "nominal_code.sp").read_text()
-    match = re.search(r"^\.param\s+code\s*=\s*(\d+)\s*$", text, re.MULTILINE)
-    if not match:
-        raise BenchError("benches/nominal_code.sp sets no code")
-    return int(match.group(1))
-
-
 def shown(path):
     try:
         return str(Path(path).resolve().relative_to(ROOT))
@@ -95,7 +87,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     condition = f"process {os.environ['SIGNOFF_PROCESS']}, {vdd:g} V, {os.environ['SIGNOFF_TEMP']} C"
-    nominal = nominal_code()
+    nominal = model_fit.nominal_code(ROOT / "benches" / "nominal_code.sp")
 
     # RREF at every code
     rref_log = run_deck("rref", "benches/model/rref.sp", folder, header, netlist)

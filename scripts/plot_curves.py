@@ -21,12 +21,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from simrot.measure import MeasureError, clock_edges, read_wrdata, settled_clock  # noqa: E402
+from simrot.model_fit import TARGET_HZ, nominal_code  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 TEMPERATURES = ["-40", "-10", "27", "65", "105"]
 SUPPLIES = ["1.08", "1.2", "1.32"]
-NOMINAL = 58
-TARGET_HZ = 32e3
+NOMINAL = nominal_code(ROOT / "benches" / "nominal_code.sp")
 
 
 def run_folder(runs, bench, corner):

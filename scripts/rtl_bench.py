@@ -27,7 +27,6 @@ RESULT = re.compile(r"^(failures|unknown_outputs) = (\d+)$")
 RETURNED = re.compile(r"^returned code (-?\d+),")
 
 
-
 class BenchError(Exception):
     pass
 

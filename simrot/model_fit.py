@@ -34,6 +34,16 @@ def simulator_error(text):
     return found[0] if found else None
 
 
+def nominal_code(path):
+    """The code that the untrimmed benches run, from '.param code = N' in benches/nominal_code.sp."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    match = re.search(r"^\.param\s+code\s*=\s*(\d+)\s*$", path.read_text(), re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{path} sets no code")
+    return int(match.group(1))
+
 
 def read_prints(text, names):
     """Values of the lines 'name = number' in a log, each name printed exactly once."""

@@ -9,11 +9,29 @@ import pytest
 
 from simrot.measure import MeasureError
 from simrot.model_fit import (CODES, KEYS, agree_pct, capacitances, comparator_parameters, fit_ramp,
-                              format_parameters, half_period, period, ramp_parameters, range_margin_pct,
+                              format_parameters, half_period, nominal_code, period, ramp_parameters,
+                              range_margin_pct,
                               read_parameters, read_prints, read_table, rref_by_code, simulator_error,
                               trim_error_pct)
 
 VDD = 1.2
+
+
+# Nominal code
+
+def test_nominal_code(tmp_path):
+    deck = tmp_path / "nominal_code.sp"
+    deck.write_text("* nominal\n.param codes = 12\n.param code = 58\n")
+    assert nominal_code(deck) == 58
+
+
+def test_nominal_code_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        nominal_code(tmp_path / "absent.sp")
+    deck = tmp_path / "nominal_code.sp"
+    deck.write_text(".param code = fifty\n")
+    with pytest.raises(MeasureError, match="sets no code"):
+        nominal_code(deck)
 
 
 # Simulator output
