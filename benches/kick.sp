@@ -29,9 +29,32 @@ alterparam c2     = 4u
 alterparam c3     = 5u
 alterparam c4     = 6u
 reset
+
+* The run pauses at 4.2 us, past the kick window of the P1 chopper that
+* closes after the 4 us trip, and goes on only to the end of the second CLK
+* pulse after 2.5 us, the last edge that the figure needs. The stop
+* thresholds lie outside half of every supply from 1.08 to 1.32 V. Where
+* CLK has fallen twice after 2.5 us by the pause, the run ends there.
+stop when time > 4.2u
 tran 0.1n 6.5u 0 10n uic
 meas tran vsup find v(vdut) at=2.5u
 let vh = vsup/2
+* falls of CLK after 2.5 us so far, from the samples on either side of VDD/2
+let up = v(clk) gt vh
+let last = length(up) - 1
+let before = last - 1
+let fell = (up[0,$&before] - up[1,$&last]) gt 0.5
+let late = time gt 2.5u
+let falls = mean(fell * late[1,$&last]) * last
+if falls lt 2
+  delete all
+  stop when v(clk) > 0.95
+  resume
+  delete all
+  stop when v(clk) < 0.25
+  resume
+end
+delete all
 let krise1 = -1
 let kfall1 = -1
 let krise2 = -1

@@ -7,8 +7,17 @@
 import sys
 from pathlib import Path
 
-UNIT = "rhigh w=0.5u l=10.04u b=0"   # 30 kOhm
-UPPER, LOWER = 32, 55                # VREF = 55/87 VDD = 0.632 VDD, ln(1 + 55/32) = 1.000
+# Unit: rhigh w=0.5u l=10.04u, 32.8 kOhm. 32 units above VREF and 55 below:
+# VREF = 55/87 VDD = 0.632 VDD, ln(1 + 55/32) = 1.000.
+
+# Sections: four serpentines of 8 units above VREF and five of 11 below, so
+# that a layout can interleave the two strings. Each strip is shortened so
+# that a section is n units at 27 C on typical passives (a bend adds about
+# 0.68 um of strip, and a section has two heads instead of 2 n). In ngspice
+# operating points of the kit's rhigh at seven points from -40 to 105 C on
+# the three resistor corners, the ratio stayed within 3.3e-5 of 55/87.
+SECTION = {8: "rhigh w=0.5u l=9.534u b=7", 11: "rhigh w=0.5u l=9.514u b=10"}
+UPPER_SECTIONS, LOWER_SECTIONS = (4, 8), (5, 11)   # count, units each
 
 
 def lines():
@@ -20,13 +29,15 @@ def lines():
         "",
         ".subckt divider_ref VDD VSS ENI VREF",
         "",
-        "* Upper string, 32 units",
+        "* Upper string, 32 units in four sections",
     ]
-    nodes = ["VDD"] + [f"U{k}" for k in range(1, UPPER)] + ["VREF"]
-    out += [f"XRU{k} {nodes[k]} {nodes[k + 1]} VSS {UNIT}" for k in range(UPPER)]
-    out += ["", "* Lower string, 55 units"]
-    nodes = ["VREF"] + [f"L{k}" for k in range(1, LOWER)] + ["FOOT"]
-    out += [f"XRL{k} {nodes[k]} {nodes[k + 1]} VSS {UNIT}" for k in range(LOWER)]
+    count, units = UPPER_SECTIONS
+    nodes = ["VDD"] + [f"U{k}" for k in range(1, count)] + ["VREF"]
+    out += [f"XRU{k} {nodes[k]} {nodes[k + 1]} VSS {SECTION[units]}" for k in range(count)]
+    out += ["", "* Lower string, 55 units in five sections"]
+    count, units = LOWER_SECTIONS
+    nodes = ["VREF"] + [f"L{k}" for k in range(1, count)] + ["FOOT"]
+    out += [f"XRL{k} {nodes[k]} {nodes[k + 1]} VSS {SECTION[units]}" for k in range(count)]
     out += [
         "",
         "* Enable, under 0.1% of the lower string",

@@ -2,14 +2,25 @@
 # ============================================================================
 # gen_rref_trim.py  --  writes the segmented RREF trim netlist
 # ============================================================================
-"""Types out circuits/rref_trim.sp, whose 127 unit resistors are too regular to write by hand."""
+"""Types out circuits/rref_trim.sp, whose segments, decode and reset load are too regular to write by hand."""
 
 import sys
 from pathlib import Path
 
 # Unit and fixed part
-UNIT = "rppd w=1u l=30.95u b=0"            # 8.07 kOhm, one LSB
-FIXED_PPD = ("rppd w=1u l=462u b=0", 8)    # 8 x 119.4 kOhm
+# A segment of n units is one rppd of n strips joined by n - 1 bends, the
+# kit's serpentine (parameter b). Each strip is shortened so that the
+# segment is n units at 27 C on typical passives: a bend adds about 1.27 um
+# of strip, and one segment has two heads instead of 2 n. The lengths below
+# came from ngspice operating points of the kit's rppd. At five points from
+# -40 to 105 C on the three resistor corners each segment stayed within
+# 0.08 % of n units, under 0.02 LSB for a thermometer segment.
+UNIT = "rppd w=1u l=30.95u b=0"            # 8.02 kOhm, one LSB
+SEGMENT = {                                # strip length of an n-unit serpentine
+    1: "30.95u", 2: "30.452u", 4: "30.204u", 8: "30.079u", 16: "30.017u",
+}
+HALF_UNIT = "rppd w=2u l=30.767u b=0"      # 4.01 kOhm, one strip twice as wide
+FIXED_PPD = "rppd w=1u l=461.129u b=7"     # 8 x 118.8 kOhm in eight strips
 FIXED_HIGH = ("rhigh w=1u l=61u b=0", 1)   # 87 kOhm, first-order TC null
 RESET_FIXED = 4                            # reset load units, plus half a unit
 RESET_SWITCH = "sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u"
@@ -118,14 +129,11 @@ def lines():
     ]
     node, index = 0, 0
 
-    def unit_chain(count, first, last):
+    def segment(count, first, last):
         nonlocal index
-        chain = []
-        nodes = [first] + [f"S{index}_{k}" for k in range(1, count)] + [last]
-        for k in range(count):
-            chain.append(f"XRU{index}_{k} {nodes[k]} {nodes[k + 1]} VSS {UNIT}")
+        line = f"XRU{index} {first} {last} VSS rppd w=1u l={SEGMENT[count]} b={count - 1}"
         index += 1
-        return chain
+        return [line]
 
     # Thermometer MSBs, 16 units each
     out.append("* Thermometer segments, 16 LSB each")
@@ -138,7 +146,7 @@ def lines():
         else:
             out.append(f"XDG{k} VDD VSS {inputs} DN{k} rref_trim_{FUNCTION[kind]}")
             out.append(f"XDB{k} VDD VSS DN{k} D{k} rref_trim_inv")
-        out += unit_chain(16, top, bottom)
+        out += segment(16, top, bottom)
         out.append(f"XMS{k} {top} D{k} {bottom} {top} {SWITCH}  $ well on the segment's top node")
         out.append("")
         node += 1
@@ -147,17 +155,15 @@ def lines():
     out.append("* Binary segments")
     for bit in range(4):
         top, bottom = f"N{node}", f"N{node + 1}"
-        out += unit_chain(2 ** bit, top, bottom)
+        out += segment(2 ** bit, top, bottom)
         out.append(f"XMB{bit} {top} T{bit} {bottom} {top} {SWITCH}  $ off includes the segment")
         out.append("")
         node += 1
 
     # Fixed part
     out.append("* Fixed part, rppd then rhigh")
-    model, count = FIXED_PPD
-    for k in range(count):
-        out.append(f"XRF{k} N{node} N{node + 1} VSS {model}")
-        node += 1
+    out.append(f"XRF0 N{node} N{node + 1} VSS {FIXED_PPD}")
+    node += 1
     model, count = FIXED_HIGH
     for k in range(count):
         last = "VC" if k == count - 1 else f"N{node + 1}"
@@ -173,15 +179,12 @@ def lines():
     # units gave 4.3 to 4.5 % at code 0 and 2.3 % at code 127, and the first
     # half-period at code 127 came out 2.3 % long at ff_hot.
     out += ["", "* Reset load, about 3.2 % of RREF at every code"]
-    out += unit_chain(RESET_FIXED, "VZ", "Z0")
-    out.append(f"XRZH_a Z0 Z1 VSS {UNIT}")
-    out.append(f"XRZH_b Z0 Z1 VSS {UNIT}")
+    out += segment(RESET_FIXED, "VZ", "Z0")
+    out.append(f"XRZH Z0 Z1 VSS {HALF_UNIT}")
     for k in range(1, 8):
         top, bottom = f"Z{k}", "VSS" if k == 7 else f"Z{k + 1}"
-        out.append(f"XRZ{k}_a {top} {bottom} VSS {UNIT}")
-        out.append(f"XRZ{k}_b {top} {bottom} VSS {UNIT}")
+        out.append(f"XRZ{k} {top} {bottom} VSS {HALF_UNIT}")
         out.append(f"XMZ{k} {top} DN{k} {bottom} VSS {RESET_SWITCH}  $ on shorts the half unit")
-    out.append("")
     out += ["", "* Wire estimate", "CW_TOP N0 VSS 20f", "", ".ends rref_trim", ""]
     return out
 
