@@ -39,7 +39,9 @@ XGNB   GATEB READYB 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.
 
 .control
 save i(VSUPA) i(VSENA) i(VSENB) v(READYA) v(READYB) v(VDDA)
-tran 5n 60u
+* Largest step 50 ns: settle_us at tt moved by 0.0006 us against 5 ns
+* (design notes, section 1.5).
+tran 5n 60u 0 50n
 
 * final values
 meas tran ifin_a avg i(VSENA) from=55u to=60u

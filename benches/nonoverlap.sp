@@ -18,7 +18,9 @@ save v(vdut) i(vdut) v(cmp) v(en) v(ready) v(eni) v(rst) v(clk)
 * CMP half-periods are 3 us, then one whole 32.768 kHz period for the
 * current.
 
-tran 0.1n 64u 0 10n uic
+* Largest step 50 ns: gaps and orders at tt equal to 0.01 ns against
+* 10 ns (design notes, section 1.5).
+tran 0.1n 64u 0 50n uic
 
 meas tran vsup find v(vdut) at=10u
 let vh = vsup/2
@@ -222,7 +224,7 @@ alterparam c8     = 67u
 alterparam c9     = 68u
 alterparam race   = 1
 reset
-tran 0.1n 47u 0 10n uic
+tran 0.1n 47u 0 50n uic
 meas tran vsup find v(vdut) at=2.5u
 let vh = vsup/2
 let vlo = 0.1*vsup

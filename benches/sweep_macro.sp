@@ -17,3 +17,8 @@ XDUT vdd 0 en t0 t1 t2 t3 t4 t5 t6 clk simrot_osc
 CLOAD clk 0 50f
 
 .save v(clk)
+
+* Truncation tolerance 3, as in the osc and startup benches: at ss_cold,
+* -40 C and 1.08 V, code 0 stopped with a timestep too small as READY rose
+* (11.6 us) at the default 7 and at a comparator trip (37.6 us) at 5.
+.option trtol=3

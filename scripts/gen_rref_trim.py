@@ -23,6 +23,8 @@ HALF_UNIT = "rppd w=2u l=30.767u b=0"      # 4.01 kOhm, one strip twice as wide
 FIXED_PPD = "rppd w=1u l=461.129u b=7"     # 8 x 118.8 kOhm in eight strips
 FIXED_HIGH = ("rhigh w=1u l=61u b=0", 1)   # 87 kOhm, first-order TC null
 RESET_FIXED = 4                            # reset load units, plus half a unit
+# Reset switch: 159, 185 and 169 Ohm on at tt, ss_cold and ff_hot (ngspice
+# operating points at 10 mV), 4 to 5 % of the half unit that it shorts
 RESET_SWITCH = "sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u"
 
 # Shorting switches
