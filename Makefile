@@ -70,7 +70,12 @@ CURVES     := build/curves/runs
 CURVE_RUNS := $(foreach corner,tt ss_cold ff_hot,$(foreach bench,temp temp_nominal supply,$(CURVES)/$(bench)/$(corner).done)) \
               $(CURVES)/startup/tt.done $(CURVES)/model/tt.done
 
-$(CURVES)/%.done:
+# A run is made again whenever a circuit, bench, configuration or the
+# layout script changed after it.
+CURVE_SOURCES := $(wildcard circuits/*.sp benches/*.sp benches/*.py benches/model/*.sp curves/* \
+                   signoff/*.toml scripts/model_bench.py layout/core.py rtl/*.sv model/*.sv)
+
+$(CURVES)/%.done: $(CURVE_SOURCES)
 	rm -rf $(CURVES)/$*
 	mkdir -p $(CURVES)/$*
 	signoff sim curves/simrot_curves.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --samples 0 \

@@ -64,13 +64,14 @@ The blocks are listed in the following table.
    * - Block
      - Function
    * - divider_ref
-     - VREF = 55/87 VDD from 87 equal rhigh units, 1.5 pF decoupling,
-       enable switch
+     - VREF = 55/87 VDD from 87 equal rhigh units in four 8-unit and
+       five 11-unit serpentine sections, 1.5 pF decoupling, enable switch
    * - rref_trim
      - RREF from VDD to VC: a fixed rppd and rhigh part, seven
-       thermometer and four binary rppd segments with pMOS shorting
-       switches, and a reset load on VZ of four and a half RREF units
-       plus half a unit for each thermometer segment in RREF's path
+       thermometer and four binary rppd segments, each one serpentine of
+       1 to 16 unit strips, with pMOS shorting switches, and a reset load
+       on VZ of four and a half RREF units plus half a unit for each
+       thermometer segment in RREF's path
    * - rotating_integrator
      - CB 5 pF, CA as two anti-parallel 2.5 pF halves, four rotation
        switches with stacked nMOS, stacked reset switch from VC to VZ
@@ -208,26 +209,26 @@ schematics.
      - Limit
      - Source, bench
    * - Frequency at the nominal code 58 (kHz)
-     - 26.11
-     - 31.82
-     - 39.50
+     - 26.09
+     - 31.79
+     - 39.45
      - 31.04 to 32.96 at tt, 20 to 45
      - extracted, osc
    * - Frequency at code 0, 27 C (kHz)
-     - 37.70
-     - 46.04
-     - 57.58
+     - 37.61
+     - 45.93
+     - 57.43
      -
      - extracted, temp
    * - Frequency at code 127, 27 C (kHz)
-     - 19.19
-     - 23.28
+     - 19.18
+     - 23.27
      - 28.89
      -
      - extracted, temp
    * - Trimmed frequency at the returned code (kHz)
      -
-     - 31.99 (code 57)
+     - 31.96 (code 57)
      -
      - 31.84 to 32.16
      - extracted with trim_sar, trim
@@ -238,21 +239,21 @@ schematics.
      - 45 to 55
      - extracted, osc
    * - Duty cycle over 16 mismatch samples (%)
-     - 48.47 to 50.73 over the three corners
+     - 49.09 to 50.83 over the three corners
      -
      -
      - 45 to 55
      - extracted, osc
    * - Supply current, running (uA)
-     - 1.394
-     - 1.764
-     - 2.822
+     - 1.393
+     - 1.763
+     - 2.742
      - 4 at tt (2, stretch)
      - extracted, osc
    * - Frequency change over -40 to 105 C, codes 0 and 127 (%)
-     - 0.74
-     - 0.57
+     - 0.73
      - 0.56
+     - 0.60
      - 2
      - extracted, temp
    * - Frequency change over 1.08 to 1.32 V, codes 0 and 127 (%)
@@ -262,25 +263,25 @@ schematics.
      - 0.5
      - extracted, supply
    * - Start-up time, EN step and 10 us supply ramp (us)
-     - 27.6
-     - 23.1
-     - 19.2
+     - 27.7
+     - 23.2
+     - 19.3
      - 40
      - extracted, startup
    * - First half-period against the settled one (%)
-     - -0.93
-     - -0.59
-     - +0.74
+     - -0.76
+     - -0.40
+     - +0.94
      - 1
      - extracted, startup
    * - Shortest CLK high pulse when EN falls about the first trip (us)
-     - 19.15
-     - 15.72
-     - 12.67
+     - 19.17
+     - 15.74
+     - 12.68
      - 1 or more
      - extracted, startup
    * - Bias start-up, nominal (us)
-     - 2.55
+     - 2.54
      - 2.28
      - 1.97
      - 10
@@ -304,19 +305,19 @@ schematics.
      - 0.8 (plan's budget), missed
      - extracted, leak
    * - Margin of 32 kHz inside the trim range (%)
-     - 16.74
-     - 27.05
-     - 9.72
+     - 16.61
+     - 27.12
+     - 9.82
      - 5
      - model, model
    * - Model frequency error at the returned code (%)
-     - 0.207
-     - 0.028
-     - 0.044
+     - 0.301
+     - 0.131
+     - 0.148
      - 0.5
      - model, model
    * - Model period against the transistors at code 58 (%)
-     - 0.097
+     - 0.096
      - 0.006
      - 0.050
      - 1
@@ -327,7 +328,7 @@ schematics.
 
 All figures of section 3.1 come from one run: the whole sign-off
 (``signoff run signoff/simrot.toml``) that ``.ci/run`` made on a clean clone
-of commit af43d56. It ended SIGNOFF OPEN with 30 of 31 rows met; the row
+of commit 70cf488. It ended SIGNOFF OPEN with 30 of 31 rows met; the row
 missed is the leakage on VC, which is the plan's budget and not one of the
 specification's limits, and stands in signoff/pending. Nothing is signed
 off. "extracted" means the macro with the integrator and the comparator
@@ -380,24 +381,24 @@ first alignment take about 0.5 ms, as listed below.
      - done
    * - model with trim_sar
      - ss_cold
-     - 23
-     - 31.934
-     - 545.6 us after enable and start
+     - 22
+     - 32.096
+     - 546.2 us after enable and start
    * - model with trim_sar
      - tt
      - 57
-     - 31.991
-     - 516.2 us after enable and start
+     - 31.958
+     - 516.7 us after enable and start
    * - model with trim_sar
      - ff_hot
      - 102
-     - 31.986
-     - 510.9 us after enable and start
+     - 31.953
+     - 511.4 us after enable and start
    * - macro (extracted) with trim_sar
      - tt
      - 57
-     - 31.990
-     - 513.6 us after enable, start at 20 us
+     - 31.957
+     - 514.3 us after enable, start at 20 us
 
 These come from the model and trim benches of the run named in section
 3.2.
@@ -418,8 +419,8 @@ with RREF's thermometer segments, so VC rests at 3.0 to 3.6 % of VDD, near
 V0, at every code, and RREF's own capacitance is charged when the first
 ramp starts. At the nominal code the first half-period then lies within
 1 % of the settled one at every corner, and the first CLK edge can be
-counted. At the ends of the trim range it misses by up to 2 % (-1.97 % at
-code 0 and ss_cold, +1.54 % at code 127 and ff_hot), because V0 moves with
+counted. At the ends of the trim range it misses by up to 2 % (-1.62 % at
+code 0 and ss_cold, +1.63 % at code 127 and ff_hot), because V0 moves with
 the corner and the rest level does not. The first edge still counts, as
 the start-up time allows 2 %, and the start-up time there is 34.6 us or
 less (startup bench at codes 0 and 127, design notes, section 1.1).

@@ -83,7 +83,7 @@ that printed them, in the form BENCH at CORNER.
      - The model carries Cq and V0 from block runs.
      - The model bench measures Cq and V0 from a transient of rref_trim
        with the extracted integrator at each corner; row model_agree
-       (0.006 to 0.097 %, CI run of af43d56).
+       (0.006 to 0.096 %, CI run of 70cf488).
    * - R10
      - The temperature budget did not close as written.
      - minor
@@ -158,8 +158,10 @@ their state are listed below, with the run that covers each.
      - serious
      - Runs end at the edge that closes their measurement, the trim search
        has no settle period, the nonoverlap bench is one block. Still not
-       met: the last runs took 339.4 and 314.2 CPU-minutes (section 4), and the
-       attempts to cut it are in the design notes, section 1.5.
+       met: the last run took 246.5 CPU-minutes (section 4), after the
+       resistor segments became serpentines and the benches' pin drivers
+       sources; the attempts to cut it are in the design notes, section
+       1.5.
      - The CPU time that .ci/run prints.
    * - D5
      - The osc bench at ss_cold stopped with a 100 ns largest step.
@@ -225,9 +227,10 @@ ran no simulation. The cases and their state are listed below.
      - serious
      - The reset load gains half a unit for each thermometer segment in
        RREF's path, so the rest level stays between 3.0 and 3.6 % of VDD
-       at every code. With it, start_us at code 127 and ff_hot is 24.1 us.
+       at every code. With it, start_us at code 127 and ff_hot is 24.2 us.
        The first half-period at the ends of the range still misses 1 %
-       (-1.97 % at code 0 and ss_cold, +1.54 % at code 127 and ff_hot),
+       (-1.62 % at code 0 and ss_cold, +1.63 % at code 127 and ff_hot,
+       runs at commit 70cf488),
        because V0 moves with the corner (2.0 to 3.3 % of VDD) and the
        rest level does not. That is within the 2 % under which
        start_time counts the first edge, and start_us stays at 34.6 us or
@@ -295,7 +298,8 @@ ran no simulation. The cases and their state are listed below.
      - minor
      - None. Against the transistors at each corner's own temperature,
        the model is off by -0.61 to +0.57 % at codes 0 and 127 (temp
-       curve runs against the model's corner parameters), inside the
+       curve runs of commit c140a03, before the resistor segments became
+       serpentines, against the model's corner parameters), inside the
        1 % of the agreement row. The model gives the range margin about
        0.5 % smaller than the transistors at ff_hot, so it errs safe.
      - Row model_agree at the nominal code; the trim transfer curve of
@@ -315,7 +319,7 @@ ran no simulation. The cases and their state are listed below.
 
 The review's own figures are printed by the benches and carry no row of
 their own, except where a row is named. They come from the whole sign-off
-run of CI on a clean clone (commit af43d56, extracted integrator and
+run of CI on a clean clone (commit 70cf488, extracted integrator and
 comparator), unless another run is named.
 
 .. list-table::
@@ -329,7 +333,7 @@ comparator), unless another run is named.
    * - R1
      - Largest VC to plate difference on the ramp (plate_lag_mv), target
        under 2 mV
-     - 3.94 mV, over target
+     - 3.93 mV, over target
      - osc at ss_cold
    * - R1
      - The same at the other corners
@@ -351,7 +355,7 @@ comparator), unless another run is named.
      - Shortest CLK high pulse of the macro with EN falling at nine offsets
        from 40 ns before to 5 us after the first trip (row no_runt); every
        case stopped
-     - 15725 ns, 19151 ns, 12668 ns
+     - 15741 ns, 19171 ns, 12681 ns
      - startup at tt, ss_cold and ff_hot
    * - C2
      - Order of closing, VC side to VSS side (row phase_order_as)
@@ -365,16 +369,16 @@ comparator), unless another run is named.
    * - D1
      - Shortest CLK pulse over every code and temperature (row
        clk_pulse_temp)
-     - 10827 ns, 13213 ns, 8658 ns
+     - 10855 ns, 13245 ns, 8681 ns
      - temp at tt, ss_cold and ff_hot
    * - D3
      - First half-period against the settled one, EN step and supply ramp
        (row first_half)
-     - -0.59 %, -0.93 %, +0.74 %
+     - -0.40 %, -0.76 %, +0.94 %
      - startup at tt, ss_cold and ff_hot
    * - D4
      - CPU time of the whole of CI
-     - 339.4 minutes (56 minutes on 8 cores), and 314.2 minutes (50
-       minutes) alone on the machine, over the 180 allowed (open item
-       ci_cpu_time in signoff/pending)
-     - .ci/run on clean clones of commits af43d56 and a9e44f0
+     - 246.5 minutes (36 minutes on 8 cores) alone on the machine, over
+       the 180 allowed (open item ci_cpu_time in signoff/pending); 314.2
+       minutes for a9e44f0
+     - .ci/run on clean clones of commits 70cf488 and a9e44f0

@@ -29,8 +29,8 @@ The blocks are listed in the next table. Each is one SPICE subcircuit in circuit
 
 | Cell | Function |
 |---|---|
-| divider_ref | 32 + 55 equal rhigh units, VREF = 55/87 VDD, 1.5 pF decoupling, enable switch |
-| rref_trim | RREF from VDD to VC: fixed rppd and rhigh part, 7 thermometer and 4 binary rppd segments with pMOS shorting switches, and a reset load on VZ that follows the thermometer code |
+| divider_ref | 32 + 55 equal rhigh units in four 8-unit and five 11-unit serpentine sections, VREF = 55/87 VDD, 1.5 pF decoupling, enable switch |
+| rref_trim | RREF from VDD to VC: fixed rppd and rhigh part, 7 thermometer and 4 binary rppd segments (each one serpentine of 1 to 16 unit strips) with pMOS shorting switches, and a reset load on VZ that follows the thermometer code |
 | rotating_integrator | CB 5 pF, CA as two anti-parallel 2.5 pF halves, four rotation switches with stacked nMOS, stacked reset switch from VC to VZ (drawn) |
 | chopped_comparator | transmission-gate chopper, nMOS pair with pMOS mirror load, common-source second stage (drawn) |
 | beta_bias | 100 nA reference with rppd resistor, start-up, READY flag |
@@ -50,45 +50,45 @@ The macro's pins are listed below.
 
 ## 3 Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit af43d56 (a second run, of commit a9e44f0, gave the same figures), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: 30 of the 31 rows passed, the one that failed (vc_leak) is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with the integrator and the comparator extracted from their drawn layout and every other block from its schematic; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs.
+The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit 70cf488, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: 30 of the 31 rows passed, the one that failed (vc_leak) is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with the integrator and the comparator extracted from their drawn layout and every other block from its schematic; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| run_typical, frequency at code 58 | 31.04 to 32.96 kHz | 31.82 kHz, met | tt | extracted |
-| run_corners, frequency at code 58 | 20 to 45 kHz | 26.11 to 39.50 kHz, met | ss_cold, ff_hot | extracted |
+| run_typical, frequency at code 58 | 31.04 to 32.96 kHz | 31.79 kHz, met | tt | extracted |
+| run_corners, frequency at code 58 | 20 to 45 kHz | 26.09 to 39.45 kHz, met | ss_cold, ff_hot | extracted |
 | duty | 45 to 55 % | 50.01 to 50.04 %, met | tt | extracted |
-| duty_mismatch, 16 samples a corner | 45 to 55 % | 48.47 to 50.73 %, met | ss_cold | extracted |
-| supply_current | 4 uA | 1.764 uA, met | tt | extracted |
-| supply_current_low (stretch) | 2 uA | 1.764 uA, met | tt | extracted |
-| start_time, EN step and 10 us supply ramp | 40 us | 19.2 to 27.6 us, met | ss_cold | extracted |
-| first_half, first half-period against the settled one | 1 % | 0.59 % at tt, 0.93 % at ss_cold, 0.74 % at ff_hot, met | ss_cold | extracted |
+| duty_mismatch, 16 samples a corner | 45 to 55 % | 49.09 to 50.83 %, met | ss_cold | extracted |
+| supply_current | 4 uA | 1.763 uA, met | tt | extracted |
+| supply_current_low (stretch) | 2 uA | 1.763 uA, met | tt | extracted |
+| start_time, EN step and 10 us supply ramp | 40 us | 19.3 to 27.7 us, met | ss_cold | extracted |
+| first_half, first half-period against the settled one | 1 % | 0.40 % at tt, 0.76 % at ss_cold, 0.94 % at ff_hot, met | ff_hot | extracted |
 | no_runt, EN falling at nine offsets about the first trip | 1000 ns | 12.7 to 19.2 us, met | ff_hot | extracted |
-| clk_pulse_osc, clk_pulse_temp, clk_pulse_supply, shortest CLK pulse | 1000 ns | 8.66 us or more, met | ff_hot | extracted |
-| temp_drift, codes 0 and 127, -40 to 105 C | 2 % | 0.57 % at tt, 0.74 % at ss_cold, 0.56 % at ff_hot, met | ss_cold | extracted |
+| clk_pulse_osc, clk_pulse_temp, clk_pulse_supply, shortest CLK pulse | 1000 ns | 8.68 us or more, met | ff_hot | extracted |
+| temp_drift, codes 0 and 127, -40 to 105 C | 2 % | 0.56 % at tt, 0.73 % at ss_cold, 0.60 % at ff_hot, met | ss_cold | extracted |
 | supply_drift, codes 0 and 127, 1.08 to 1.32 V | 0.5 % | 0.12 % at tt, 0.15 % at ss_cold, 0.33 % at ff_hot, met | ff_hot | extracted |
-| trim_freq | 31.84 to 32.16 kHz | 31.99 kHz at the returned code 57, done at 513.6 us, met | tt | extracted, with trim_sar in d_cosim |
+| trim_freq | 31.84 to 32.16 kHz | 31.96 kHz at the returned code 57, done at 514.3 us, met | tt | extracted, with trim_sar in d_cosim |
 | comparator_delay | 156 ns | 104 to 116 ns, met | tt | extracted |
-| bias_start, and under 16 mismatch samples a corner | 10 us | 1.97 to 2.55 us, and 1.94 to 2.71 us, met | ss_cold | schematic of beta_bias |
+| bias_start, and under 16 mismatch samples a corner | 10 us | 1.97 to 2.54 us, and 1.94 to 2.70 us, met | ss_cold | schematic of beta_bias |
 | vc_leak, leakage on VC, 16 samples (project row, plan's budget) | 0.8 nA | 4.95 to 6.51 nA, open | ff_hot | extracted |
 | jitter (stretch, estimate from .noise) | 0.1 % rms | 0.028 to 0.031 %, met | ff_hot | extracted |
 | phase_order_as, phase_order_sc | 1 ns | 1.89 to 2.23 ns, met | tt | schematic of nonoverlap_gen |
 | phase_gap_p1p2, phase_gap_p2p1 | 5 to 20 ns | 12.4 to 14.5 ns, met | ff_hot | schematic of nonoverlap_gen |
 | phase_kick, shortest CLK pulse with a kick after each chopper | 900 ns | 994 to 998 ns, met | ss_cold | schematic of nonoverlap_gen |
-| model_range, margin of 32 kHz inside the trim range | 5 % | 27.05 % at tt, 16.74 % at ss_cold, 9.72 % at ff_hot, met | ff_hot | model |
-| model_trim, error at the code that the search returns | 0.5 % | 0.028 % at tt (code 57), 0.207 % at ss_cold (code 23), 0.044 % at ff_hot (code 102), met | ss_cold | model |
-| model_agree, model period against the transistors at code 58 | 1 % | 0.006 % at tt, 0.097 % at ss_cold, 0.050 % at ff_hot, met | ss_cold | model against extracted |
+| model_range, margin of 32 kHz inside the trim range | 5 % | 27.12 % at tt, 16.61 % at ss_cold, 9.82 % at ff_hot, met | ff_hot | model |
+| model_trim, error at the code that the search returns | 0.5 % | 0.131 % at tt (code 57), 0.301 % at ss_cold (code 22), 0.148 % at ff_hot (code 102), met | ss_cold | model |
+| model_agree, model period against the transistors at code 58 | 1 % | 0.006 % at tt, 0.096 % at ss_cold, 0.050 % at ff_hot, met | ss_cold | model against extracted |
 | rtl_bench, failed checks of the logic bench (12 cases) | 0 | 0, met | | logic |
 | rtl_reset, outputs unknown after reset | 0 | 0, met | | logic |
 | flow_setup, flow_hold, worst slack at the slow and fast corners, 5 % derate | 0 ns | setup 7.465 ns, hold 0.068 ns, met | | flow |
 | flow_route, routing and antenna violations | 0 | 0, met | | flow |
 
-The drawn core has its own configuration, signoff/simrot_core.toml, which in the same run ended SIGNOFF PASS: zero DRC errors and an LVS match on both cells, comparator_delay met on the extracted comparator at the three corners, and its planted layout fault caught. The core measures 210.3 um by 76.1 um (about 0.016 mm2, from build/gds/core.gds); lvs gives 12932 um2 for rotating_integrator and 1593 um2 for chopped_comparator. The project's own script layout/kit_rules.py measures two of the kit's rules on the core: every N+ area outside an NWell lies within 10.5 um of a substrate tie (LU.b, limit 20 um), and no wide-metal space is violated. The whole of CI took 339.4 CPU-minutes and 56 minutes on 8 cores in that run, and 314.2 CPU-minutes and 50 minutes in a second clean-clone run of commit a9e44f0 with nothing else running (same figures), over the 180 CPU-minutes allowed; this is an open item in signoff/pending, with its attempts in the design notes, section 1.5. The design review's own figures are in the design review, section 4, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
+The drawn core has its own configuration, signoff/simrot_core.toml, which in the same run ended SIGNOFF PASS: zero DRC errors and an LVS match on both cells, comparator_delay met on the extracted comparator at the three corners, and its planted layout fault caught. The core measures 210.3 um by 76.1 um (about 0.016 mm2, from build/gds/core.gds); lvs gives 12932 um2 for rotating_integrator and 1593 um2 for chopped_comparator. The project's own script layout/kit_rules.py measures two of the kit's rules on the core: every N+ area outside an NWell lies within 10.5 um of a substrate tie (LU.b, limit 20 um), and no wide-metal space is violated. The whole of CI took 246.5 CPU-minutes and 36 minutes on 8 cores in that run, with nothing else running, over the 180 CPU-minutes allowed (314.2 for commit a9e44f0, before the resistor segments became serpentines and the benches' pin drivers sources); this is an open item in signoff/pending, with its attempts in the design notes, section 1.5. The design review's own figures are in the design review, section 4, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
 
 The drawn core is shown below (doc/core_layout.png, made by `make layout-plot` from build/gds/core.gds): the eight MIM units of CA and CB with the switch rows between them on the left, the comparator on the right.
 
 ![drawn core](doc/core_layout.png)
 
-The waveforms of the osc bench at tt are plotted below (doc/osc_tt.png, made by `make plot` with scripts/plot_osc.py from an osc run at tt of commit af43d56, extracted core, 31.82 kHz). VC rests on the reset level until RST releases, then ramps to VREF in each half-cycle; the plate that has just been flipped rises to about 2 VREF for a few nanoseconds before the VSS-side switch closes, and CLK is high in P2. The run ends at the second rising edge of CLK.
+The waveforms of the osc bench at tt are plotted below (doc/osc_tt.png, made by `make plot` with scripts/plot_osc.py from an osc run at tt of commit 70cf488, extracted core, 31.79 kHz). VC rests on the reset level until RST releases, then ramps to VREF in each half-cycle; the plate that has just been flipped rises to about 2 VREF for a few nanoseconds before the VSS-side switch closes, and CLK is high in P2. The run ends at the second rising edge of CLK.
 
 ![osc bench at tt](doc/osc_tt.png)
 
