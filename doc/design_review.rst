@@ -378,7 +378,7 @@ comparator), unless another run is named.
      - startup at tt, ss_cold and ff_hot
    * - D4
      - CPU time of the whole of CI
-     - 246.5 minutes (36 minutes on 8 cores) alone on the machine, over
-       the 180 allowed (open item ci_cpu_time in signoff/pending); 314.2
-       minutes for a9e44f0
-     - .ci/run on clean clones of commits 70cf488 and a9e44f0
+     - 246.5 and 239.8 minutes (36 minutes on 8 cores) alone on the
+       machine, over the 180 allowed (open item ci_cpu_time in
+       signoff/pending); 314.2 minutes for a9e44f0
+     - .ci/run on clean clones of commits 70cf488, ae57326 and a9e44f0
