@@ -3,8 +3,9 @@
 * ============================================================================
 * The pins that the benches drive are CMOS gate inputs of the macro, so a
 * driver is a source that follows the driver's own supply, high when its
-* input is high, through the output resistance of a small inverter. Ideal
-* sources keep the bench's own transistors out of every time step.
+* input is high: through 1 kOhm for a pin that switches, directly for the
+* static trim word. Ideal sources keep the bench's own transistors out of
+* every time step.
 
 * Digital pin driver: OUT follows IN scaled to the supply, IN from 0 to vdd
 .subckt bench_driver VDD VSS IN OUT

@@ -15,9 +15,9 @@ from pathlib import Path
 # came from ngspice operating points of the kit's rppd. At five points from
 # -40 to 105 C on the three resistor corners each segment stayed within
 # 0.08 % of n units, under 0.02 LSB for a thermometer segment.
-UNIT = "rppd w=1u l=30.95u b=0"            # 8.02 kOhm, one LSB
-SEGMENT = {                                # strip length of an n-unit serpentine
-    1: "30.95u", 2: "30.452u", 4: "30.204u", 8: "30.079u", 16: "30.017u",
+SEGMENT = {                                # strip length of an n-unit serpentine, w=1u
+    1: "30.95u",                           # the unit, 8.02 kOhm, one LSB
+    2: "30.452u", 4: "30.204u", 8: "30.079u", 16: "30.017u",
 }
 HALF_UNIT = "rppd w=2u l=30.767u b=0"      # 4.01 kOhm, one strip twice as wide
 FIXED_PPD = "rppd w=1u l=461.129u b=7"     # 8 x 118.8 kOhm in eight strips
@@ -133,9 +133,8 @@ def lines():
 
     def segment(count, first, last):
         nonlocal index
-        line = f"XRU{index} {first} {last} VSS rppd w=1u l={SEGMENT[count]} b={count - 1}"
         index += 1
-        return [line]
+        return f"XRU{index - 1} {first} {last} VSS rppd w=1u l={SEGMENT[count]} b={count - 1}"
 
     # Thermometer MSBs, 16 units each
     out.append("* Thermometer segments, 16 LSB each")
@@ -148,7 +147,7 @@ def lines():
         else:
             out.append(f"XDG{k} VDD VSS {inputs} DN{k} rref_trim_{FUNCTION[kind]}")
             out.append(f"XDB{k} VDD VSS DN{k} D{k} rref_trim_inv")
-        out += segment(16, top, bottom)
+        out.append(segment(16, top, bottom))
         out.append(f"XMS{k} {top} D{k} {bottom} {top} {SWITCH}  $ well on the segment's top node")
         out.append("")
         node += 1
@@ -157,7 +156,7 @@ def lines():
     out.append("* Binary segments")
     for bit in range(4):
         top, bottom = f"N{node}", f"N{node + 1}"
-        out += segment(2 ** bit, top, bottom)
+        out.append(segment(2 ** bit, top, bottom))
         out.append(f"XMB{bit} {top} T{bit} {bottom} {top} {SWITCH}  $ off includes the segment")
         out.append("")
         node += 1
@@ -181,7 +180,7 @@ def lines():
     # units gave 4.3 to 4.5 % at code 0 and 2.3 % at code 127, and the first
     # half-period at code 127 came out 2.3 % long at ff_hot.
     out += ["", "* Reset load, about 3.2 % of RREF at every code"]
-    out += segment(RESET_FIXED, "VZ", "Z0")
+    out.append(segment(RESET_FIXED, "VZ", "Z0"))
     out.append(f"XRZH Z0 Z1 VSS {HALF_UNIT}")
     for k in range(1, 8):
         top, bottom = f"Z{k}", "VSS" if k == 7 else f"Z{k + 1}"
