@@ -50,7 +50,7 @@ The macro's pins are listed below.
 
 ## 3 Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit 70cf488 (a second run, of commit ae57326, gave the same figures), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: 30 of the 31 rows passed, the one that failed (vc_leak) is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with the integrator and the comparator extracted from their drawn layout and every other block from its schematic; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs.
+The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit 70cf488 (later runs of commits ae57326 and f6fd8ba, with the same circuits and benches, gave the same figures), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: 30 of the 31 rows passed, the one that failed (vc_leak) is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with the integrator and the comparator extracted from their drawn layout and every other block from its schematic; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The figures below come from the whole sign-off run (`signoff run signoff/simrot.
 | flow_setup, flow_hold, worst slack at the slow and fast corners, 5 % derate | 0 ns | setup 7.465 ns, hold 0.068 ns, met | | flow |
 | flow_route, routing and antenna violations | 0 | 0, met | | flow |
 
-The drawn core has its own configuration, signoff/simrot_core.toml, which in the same run ended SIGNOFF PASS: zero DRC errors and an LVS match on both cells, comparator_delay met on the extracted comparator at the three corners, and its planted layout fault caught. The core measures 210.3 um by 76.1 um (about 0.016 mm2, from build/gds/core.gds); lvs gives 12932 um2 for rotating_integrator and 1593 um2 for chopped_comparator. The project's own script layout/kit_rules.py measures two of the kit's rules on the core: every N+ area outside an NWell lies within 10.5 um of a substrate tie (LU.b, limit 20 um), and no wide-metal space is violated. The whole of CI took 246.5 CPU-minutes and 36 minutes on 8 cores in that run, and 239.8 CPU-minutes in a second clean-clone run of commit ae57326 (same figures), each with nothing else running, over the 180 CPU-minutes allowed (314.2 for commit a9e44f0, before the resistor segments became serpentines and the benches' pin drivers sources); this is an open item in signoff/pending, with its attempts in the design notes, section 1.5. The design review's own figures are in the design review, section 4, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
+The drawn core has its own configuration, signoff/simrot_core.toml, which in the same run ended SIGNOFF PASS: zero DRC errors and an LVS match on both cells, comparator_delay met on the extracted comparator at the three corners, and its planted layout fault caught. The core measures 210.3 um by 76.1 um (about 0.016 mm2, from build/gds/core.gds); lvs gives 12932 um2 for rotating_integrator and 1593 um2 for chopped_comparator. The project's own script layout/kit_rules.py measures two of the kit's rules on the core: every N+ area outside an NWell lies within 10.5 um of a substrate tie (LU.b, limit 20 um), and no wide-metal space is violated. The whole of CI took 125.9 CPU-minutes and 20 minutes on 8 cores in the clean-clone run of commit f6fd8ba, with nothing else running, inside the 180 CPU-minutes allowed. The same circuits and benches took 246.5 and 239.8 CPU-minutes (36 minutes) in the runs of commits 70cf488 and ae57326 on the machine of that time, so the figure follows the machine; the attempts to cut it are in the design notes, section 1.5. The design review's own figures are in the design review, section 4, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
 
 The drawn core is shown below (doc/core_layout.png, made by `make layout-plot` from build/gds/core.gds): the eight MIM units of CA and CB with the switch rows between them on the left, the comparator on the right.
 
