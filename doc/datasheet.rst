@@ -328,12 +328,11 @@ schematics.
 
 All figures of section 3.1 come from one run: the whole sign-off
 (``signoff run signoff/simrot.toml``) that ``.ci/run`` made on a clean clone
-of commit 70cf488, and a later run of commit f6fd8ba, with the same
-circuits and benches, gave the same figures. It ended SIGNOFF OPEN with 30
-of 31 rows met; the row
-missed is the leakage on VC, which is the plan's budget and not one of the
-specification's limits, and stands in signoff/pending. Nothing is signed
-off. "extracted" means the macro with the integrator and the comparator
+of commit 70cf488. A later run of commit f6fd8ba, with the same circuits
+and benches, gave the same figures. Both ended SIGNOFF OPEN with 30 of 31
+rows met; the row missed is the leakage on VC, which is the plan's budget
+and not one of the specification's limits, and stands in signoff/pending.
+Nothing is signed off. "extracted" means the macro with the integrator and the comparator
 extracted from their layout and the divider, RREF, bias and phase
 generator from their schematics; "schematic" a bench of that block alone;
 "model" the real-number model with the parameters that the model bench
