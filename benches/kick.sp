@@ -14,15 +14,16 @@ save v(vdut) v(cmp) v(clk) v(p1c)
 * ----------------------------------------------------------------------------
 * Chopper kick
 * ----------------------------------------------------------------------------
-* CMP trips at 3, 4, 5 and 6 us on 100 ns edges, so it is still moving when
-* each new chopper closes, and the kick then carries it back across VDD/2
-* for 11 to 13 ns. Every CLK pulse of this case should last the 1 us
+* CMP trips at 3, 4, 5 and 6 us on 250 ns edges. The chopper closes after
+* the gap and the flip, about 100 ns past the middle of the edge, so CMP is
+* still moving when each new chopper closes, and the kick then carries it
+* back across VDD/2. Every CLK pulse of this case should last the 1 us
 * half-period.
 
 alterparam tramp  = 1u
 alterparam ten    = 1.5u
 alterparam tready = 2u
-alterparam tedge  = 100n
+alterparam tedge  = 250n
 alterparam kick   = 8u
 alterparam c1     = 3u
 alterparam c2     = 4u
@@ -30,12 +31,12 @@ alterparam c3     = 5u
 alterparam c4     = 6u
 reset
 
-* The run pauses at 4.2 us, past the kick window of the P1 chopper that
+* The run pauses at 4.4 us, past the kick window of the P1 chopper that
 * closes after the 4 us trip, and goes on only to the end of the second CLK
 * pulse after 2.5 us, the last edge that the figure needs. The stop
 * thresholds lie outside half of every supply from 1.08 to 1.32 V. Where
 * CLK has fallen twice after 2.5 us by the pause, the run ends there.
-stop when time > 4.2u
+stop when time > 4.4u
 tran 0.1n 6.5u 0 10n uic
 meas tran vsup find v(vdut) at=2.5u
 let vh = vsup/2

@@ -43,8 +43,9 @@ echo "powerup_ok = $&powerup_ok"
 let gap12 = 1e9
 let gap21 = 1e9
 let gapmax = 0
-let oas = 1e9
-let osc = 1e9
+let oflip = 1e9
+let oflipmax = 0
+let ochop = 1e9
 let skew = 0
 foreach tstart 14u 20u 26u 32u 62.518u
   let t1a = -1
@@ -80,20 +81,30 @@ foreach tstart 14u 20u 26u 32u 62.518u
   if t1cb gt last
     let last = t1cb
   end
-  let g = (t2a - last)*1e9
+  let first = t2s
+  if t2a lt first
+    let first = t2a
+  end
+  if t2c lt first
+    let first = t2c
+  end
+  let g = (first - last)*1e9
   if g lt gap12
     let gap12 = g
   end
   if g gt gapmax
     let gapmax = g
   end
-  let o = (t2s - t2a)*1e9
-  if o lt oas
-    let oas = o
+  let o = (t2a - t2s)*1e9
+  if o lt oflip
+    let oflip = o
   end
-  let o = (t2c - t2s)*1e9
-  if o lt osc
-    let osc = o
+  if o gt oflipmax
+    let oflipmax = o
+  end
+  let o = (t2c - t2a)*1e9
+  if o lt ochop
+    let ochop = o
   end
   let sk = abs(t1a - t1ab)*1e9
   if sk gt skew
@@ -148,20 +159,30 @@ foreach tstart 17u 23u 29u 47.259u
   if t2cb gt last
     let last = t2cb
   end
-  let g = (t1a - last)*1e9
+  let first = t1s
+  if t1a lt first
+    let first = t1a
+  end
+  if t1c lt first
+    let first = t1c
+  end
+  let g = (first - last)*1e9
   if g lt gap21
     let gap21 = g
   end
   if g gt gapmax
     let gapmax = g
   end
-  let o = (t1s - t1a)*1e9
-  if o lt oas
-    let oas = o
+  let o = (t1a - t1s)*1e9
+  if o lt oflip
+    let oflip = o
   end
-  let o = (t1c - t1s)*1e9
-  if o lt osc
-    let osc = o
+  if o gt oflipmax
+    let oflipmax = o
+  end
+  let o = (t1c - t1a)*1e9
+  if o lt ochop
+    let ochop = o
   end
   let sk = abs(t1a - t1ab)*1e9
   if sk gt skew
@@ -185,8 +206,9 @@ end
 echo "gap_p1p2_ns = $&gap12"
 echo "gap_p2p1_ns = $&gap21"
 echo "gap_max_ns = $&gapmax"
-echo "order_as_ns = $&oas"
-echo "order_sc_ns = $&osc"
+echo "order_flip_ns = $&oflip"
+echo "order_flip_max_ns = $&oflipmax"
+echo "order_chop_ns = $&ochop"
 echo "pair_skew_ns = $&skew"
 
 * supply current over one 32.768 kHz CMP period

@@ -11,12 +11,12 @@
 .subckt nonoverlap_loads ENI P1A P1AB P1S P1C P1CB P2A P2AB P2S P2C P2CB RST CLK VDD VSS
 Xg1a  VSS P1A  VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 Xg1ab VDD P1AB VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
-Xg1s  VSS P1S  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+Xg1s  VSS P1S  VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 Xg1c  VSS P1C  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xg1cb VDD P1CB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xg2a  VSS P2A  VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 Xg2ab VDD P2AB VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
-Xg2s  VSS P2S  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+Xg2s  VSS P2S  VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 Xg2c  VSS P2C  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xg2cb VDD P2CB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xgrst VSS RST  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
@@ -25,12 +25,12 @@ Xgcn  clkin CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.
 Xgcp  clkin CLK VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 C1a   P1A  VSS 16f
 C1ab  P1AB VSS 16f
-C1s   P1S  VSS 8f
+C1s   P1S  VSS 18f
 C1c   P1C  VSS 4f
 C1cb  P1CB VSS 4f
 C2a   P2A  VSS 16f
 C2ab  P2AB VSS 16f
-C2s   P2S  VSS 8f
+C2s   P2S  VSS 18f
 C2c   P2C  VSS 4f
 C2cb  P2CB VSS 4f
 Crst  RST  VSS 8f

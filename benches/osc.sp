@@ -19,6 +19,11 @@ CLOAD clk 0 50f
 
 .save v(clk) i(vdd) v(xdut.vc) v(xdut.xint.vc1) v(xdut.xint.vc2) v(xdut.rst)
 
+* Terminals of the integrator and the chopper
+.save v(vdd) v(xdut.p1a) v(xdut.p1ab) v(xdut.p1s) v(xdut.p2a) v(xdut.p2ab) v(xdut.p2s) v(xdut.vz)
+.save v(xdut.xint.s1m) v(xdut.xint.s2m) v(xdut.xint.g1m) v(xdut.xint.g2m) v(xdut.xint.f1m) v(xdut.xint.f2m) v(xdut.xint.nr)
+.save v(xdut.vref) v(xdut.p1c) v(xdut.p1cb) v(xdut.p2c) v(xdut.p2cb) v(xdut.xcmp.inp) v(xdut.xcmp.inn)
+
 * Truncation tolerance 3 instead of the default 7: ss_cold mismatch samples
 * stopped with a timestep too small at a comparator trip at 7 and at 5, and
 * all sixteen ran through at 3 (design notes, section 1.5).
@@ -45,4 +50,5 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(clk) i(vdd) v(xdut.vc) v(xdut.xint.vc1) v(xdut.xint.vc2)
+wrdata terminals.txt v(vdd) v(xdut.p1a) v(xdut.p1ab) v(xdut.p1s) v(xdut.p2a) v(xdut.p2ab) v(xdut.p2s) v(xdut.rst) v(xdut.vz) v(xdut.vc) v(xdut.xint.vc1) v(xdut.xint.vc2) v(xdut.xint.s1m) v(xdut.xint.s2m) v(xdut.xint.g1m) v(xdut.xint.g2m) v(xdut.xint.f1m) v(xdut.xint.f2m) v(xdut.xint.nr) v(xdut.vref) v(xdut.p1c) v(xdut.p1cb) v(xdut.p2c) v(xdut.p2cb) v(xdut.xcmp.inp) v(xdut.xcmp.inn)
 .endc

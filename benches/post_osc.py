@@ -9,7 +9,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from simrot.measure import clock_edges, mean_between, read_wrdata, settled_clock, shortest_pulse  # noqa: E402
+from simrot.measure import (clock_edges, mean_between, read_wrdata, restart_level, settled_clock,  # noqa: E402
+                            shortest_pulse)
+from simrot.stress import device_stress, mosfets, read_netlists  # noqa: E402
+
+CHOPPER_GATES = ("P1C", "P1CB", "P2C", "P2CB")
 
 
 def main():
@@ -33,12 +37,22 @@ def main():
         whole = (time >= start) & (time <= stop)
         lowest = min(lowest, float(vc1[whole].min()), float(vc2[whole].min()))
 
+    # device stress over one period, both flips included
+    cells, top = read_netlists(folder / "cells.spice", folder / "run.sp")
+    devices = mosfets(cells, top, "xdut.xint") + mosfets(cells, top, "xdut.xcmp", gates=CHOPPER_GATES)
+    terminals = read_wrdata(folder / "terminals.txt")
+    stress = device_stress(devices, terminals, rises[-2] - 0.5e-6, rises[-1] - 0.5e-6)
+    print(f"largest voltage at {stress.volts_where}, largest forward bias at {stress.forward_where}", file=sys.stderr)
+
     print(f"freq_khz = {frequency / 1e3:.5f}")
     print(f"duty_pct = {duty:.4f}")
     print(f"idd_ua = {idd * 1e6:.5f}")
     print(f"plate_lag_mv = {lag * 1e3:.4f}")
     print(f"plate_min_mv = {lowest * 1e3:.3f}")
+    print(f"v0_mv = {restart_level(time, vc, edges) * 1e3:.3f}")
     print(f"clk_min_pulse_ns = {shortest_pulse(edges) * 1e9:.2f}")
+    print(f"device_max_v = {stress.volts:.4f}")
+    print(f"junction_forward_mv = {stress.forward * 1e3:.2f}")
 
 
 if __name__ == "__main__":

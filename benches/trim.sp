@@ -24,7 +24,11 @@ AIN [ref_in rst_in start_in clk] [ref_d rst_d start_d osc_d] to_logic
 * and 0 to x and x to 1 are two posedges in trim_sar.
 .model to_logic adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-10 fall_delay=1e-10
 ASAR [ref_d rst_d start_d osc_d] [c6 c5 c4 c3 c2 c1 c0 done_d error_d] search
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
+* The outputs of the search leave with a delay of one largest step. A
+* shorter delay makes d_cosim cut the analog step back to the output's
+* time, and where ngspice then rejects that step, Icarus has already run
+* past it and the run stops with a time reversal.
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=20n
 AOUT [c0 c1 c2 c3 c4 c5 c6 done_d error_d] [b0 b1 b2 b3 b4 b5 b6 done error] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 

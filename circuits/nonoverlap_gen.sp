@@ -61,23 +61,24 @@ Xrise mid y   VDD VSS nonoverlap_gen_inv wn=0.3u  wp=0.15u lenn=0.13u lenp={lenp
 .subckt nonoverlap_gen_phase GO A AB S C CB STATE BUSY VDD VSS
 
 * gap
-Xgap   GO gapd VDD VSS nonoverlap_gen_delay lenn=5u lenp=5u wcap=1u lcap=3u
+Xgap   GO gapd VDD VSS nonoverlap_gen_delay lenn=3u lenp=3u wcap=1u lcap=2u
 Xstn   GO gapd staten VDD VSS nonoverlap_gen_nand2
-Xst    staten STATE VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u   $ drives three gates and CLK
+Xst    staten STATE VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u   $ drives two gates and CLK
 
-* VC-side pair
-Xena   STATE VDD enan VDD VSS nonoverlap_gen_nand2
+* flip switches, both sides on one net
+Xs     staten S VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u   $ 15 fF
+
+* ramp gates
+* A waits until the flip has settled to 5% of VREF, which takes up to 52 ns
+* at ss_cold, so the wide gates close with both terminals near V0.
+Xdela  S dela VDD VSS nonoverlap_gen_delay lenn=10u lenp=10u wcap=1u lcap=7u   $ A 64 to 75 ns after S, drawn
+Xena   STATE dela enan VDD VSS nonoverlap_gen_nand2
 Xa     enan A   VDD VSS nonoverlap_gen_inv wn=0.6u  wp=1.2u   $ 20 fF
 Xabpre enan abd VDD VSS nonoverlap_gen_inv wn=0.15u wp=0.3u
 Xab    abd  AB  VDD VSS nonoverlap_gen_inv wn=0.6u  wp=1.2u   $ 20 fF
 
-* VSS-side switch
-Xdels  A delS VDD VSS nonoverlap_gen_delay lenn=2u lenp=2u wcap=0.5u lcap=1u
-Xens   STATE delS ensn VDD VSS nonoverlap_gen_nand2
-Xs     ensn S   VDD VSS nonoverlap_gen_inv wn=0.3u  wp=0.6u   $ 10 fF
-
 * chopper pair
-Xdelc  S delC VDD VSS nonoverlap_gen_delay lenn=2u lenp=2u wcap=0.5u lcap=1u
+Xdelc  A delC VDD VSS nonoverlap_gen_delay lenn=2u lenp=2u wcap=0.5u lcap=1u
 Xenc   STATE delC encn VDD VSS nonoverlap_gen_nand2
 Xc     encn C   VDD VSS nonoverlap_gen_inv wn=0.3u  wp=0.6u   $ 5 fF
 Xcbpre encn cbd VDD VSS nonoverlap_gen_inv wn=0.15u wp=0.3u
@@ -112,8 +113,11 @@ Xlqn   resetn run  runn VDD VSS nonoverlap_gen_nand2
 * settle time after the new one closes. A closing chopper kicks CMP, still
 * slewing, back towards the threshold of Xcmps for about 10 ns, and on the
 * slowest ramp at ff and -40 C the kick crossed it and ended the new phase.
+* While the inputs float before the chopper closes, the flip couples into
+* them and can swing CMP the wrong way, so the blanking also covers the
+* comparator's recovery (over 32 ns at ff, -40 C and 1.32 V).
 Xchop  P1CB     P2CB  chopper  VDD VSS nonoverlap_gen_nand2   $ minimum, one gate load
-Xblank chopper  armed VDD VSS nonoverlap_gen_delay lenn=10u lenp=10u wcap=1u lcap=6u   $ 43 to 55 ns, over three times the kick
+Xblank chopper  armed VDD VSS nonoverlap_gen_delay lenn=10u lenp=10u wcap=2u lcap=9u  $ 65 to 155 ns before wiring, past the comparator recovery
 Xrs    cmpq     armed cmpset   VDD VSS nonoverlap_gen_nand2   $ minimum, one gate load
 Xrr    cmpn     armed cmpreset VDD VSS nonoverlap_gen_nand2   $ minimum, one gate load
 Xrq    cmpset   heldn held     VDD VSS nonoverlap_gen_nand2   $ minimum, two gate loads
@@ -138,13 +142,4 @@ Xrst   rstb RST  VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u  $ 10 fF
 Xclkb  state2 clkb VDD VSS nonoverlap_gen_inv wn=0.3u wp=0.6u
 Xclk   clkb   CLK  VDD VSS nonoverlap_gen_inv wn=1u   wp=2u  $ 50 fF
 
-* wire loads
-Cgo1   go1    VSS 2f  $ wire estimate
-Cgo2   go2    VSS 2f  $ wire estimate
-Creq   req    VSS 2f  $ wire estimate
-Crun   run    VSS 2f  $ wire estimate
-Carmed armed  VSS 2f  $ wire estimate
-Cheld  held   VSS 2f  $ wire estimate
-Cst1   state1 VSS 3f  $ wire estimate
-Cst2   state2 VSS 3f  $ wire estimate
 .ends nonoverlap_gen

@@ -126,6 +126,22 @@ def mean_between(time, value, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
+def restart_level(time, vc, edges, settle=1e-6):
+    """Mean of VC's lowest value within settle after each edge of the last period: the restart level V0."""
+    time, vc = np.asarray(time, float), np.asarray(vc, float)
+    rises = [t for t, rising in edges if rising]
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} rising edges, at least 2 needed")
+    starts = [t for t, _ in edges if rises[-2] <= t < rises[-1]]
+    lows = []
+    for start in starts:
+        window = (time >= start) & (time <= start + settle)
+        if window.sum() < 2:
+            raise MeasureError(f"fewer than two points within {settle:g} s after the edge at {start:g} s")
+        lows.append(float(vc[window].min()))
+    return sum(lows) / len(lows)
+
+
 # ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------

@@ -5,10 +5,11 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from simrot.measure import (MeasureError, clock_edges, crossings, drift_percent, first_half_error, mean_between,
-                            read_wrdata, reset_release, settled_clock, shortest_high, shortest_pulse, start_time)
+                            read_wrdata, reset_release, restart_level, settled_clock, shortest_high, shortest_pulse, start_time)
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -182,3 +183,32 @@ def test_first_half_error_needs_release_and_lows():
         first_half_error(20e-6, edges[:2])
     with pytest.raises(MeasureError):
         first_half_error(20e-6, edges[1:])
+
+
+# Restart level
+
+def ramp_after_flips(v0_rise, v0_fall):
+    """VC of two half-cycles of 10 us: a flip from 0.76 V to V0 at each edge, then a ramp of 50 mV/us."""
+    time = np.linspace(0, 30e-6, 30001)
+    vc = np.empty_like(time)
+    edges = [(0.0, True), (10e-6, False), (20e-6, True), (30e-6, False)]
+    for (start, rising), (stop, _) in zip(edges, edges[1:]):
+        inside = (time >= start) & (time < stop)
+        v0 = v0_rise if rising else v0_fall
+        vc[inside] = v0 + 0.05e6 * (time[inside] - start - 20e-9).clip(0)
+        vc[inside & (time < start + 20e-9)] = 0.76
+    vc[-1] = vc[-2]
+    return time, vc, edges[:3]
+
+
+def test_restart_level_mean_of_both_edges():
+    time, vc, edges = ramp_after_flips(0.020, 0.030)
+    assert restart_level(time, vc, edges) == pytest.approx(0.025, abs=1e-4)
+    time, vc, edges = ramp_after_flips(0.030, 0.020)
+    assert restart_level(time, vc, edges) == pytest.approx(0.025, abs=1e-4)
+
+
+def test_restart_level_needs_a_period():
+    time, vc, edges = ramp_after_flips(0.02, 0.02)
+    with pytest.raises(MeasureError):
+        restart_level(time, vc, edges[:1])
