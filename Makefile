@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= osc
 
-.PHONY: all rtl netlists sim plot layout layout-plot bench test check crossings curves clean
+.PHONY: all rtl netlists sim plot layout layout-plot bench test check crossings crossings-comparator curves clean
 
 all: rtl
 
@@ -34,14 +34,19 @@ sim:
 plot:
 	signoff sim $(CONFIG) osc --corner tt --samples 0 --out build/plot
 	$(PYTHON) scripts/plot_osc.py build/plot/spec/osc/tt/osc.txt doc/osc_tt.png \
-	  "osc bench at tt, code 58, extracted core, make plot at $$(git rev-parse --short HEAD)"
+	  "osc bench at tt, code 58, every block extracted, make plot at $$(git rev-parse --short HEAD)"
 
-# Drawn core and its picture (KLayout's Python)
+# Drawn cells and their pictures (KLayout's Python)
+LAYOUT_SCRIPTS := core divider_ref rref_trim beta_bias nonoverlap_gen
+KIT_RULES      := core:lu_b,metal5 divider_ref:lu_b,metal5 rref_trim:lu_b beta_bias:lu_b,metal5 nonoverlap_gen:lu_b
+
 layout:
-	$(PYTHON_EXE) layout/core.py
+	for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) layout/$$script.py || exit 1; done
 
 layout-plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/core.gds doc/core_layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py doc/core_layout.png build/gds/core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py doc/blocks_layout.png build/gds/divider_ref.gds build/gds/rref_trim.gds \
+	  build/gds/beta_bias.gds build/gds/nonoverlap_gen.gds
 
 # One bench at one corner, while designing
 bench: rtl
@@ -50,10 +55,11 @@ bench: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Kit rules on the core, then every sign-off configuration, each run even
-# where another fails
+# Kit rules on every drawn cell, then every sign-off configuration, each
+# run even where another fails
 check: rtl layout test
-	status=0; $(PYTHON) layout/kit_rules.py --top core --need lu_b,metal5 build/gds/core.gds || status=1; \
+	status=0; for rule in $(KIT_RULES); do cell=$${rule%%:*}; \
+	  $(PYTHON) layout/kit_rules.py --top $$cell --need $${rule#*:} build/gds/$$cell.gds || status=1; done; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Each block's shortest bench at the crossings of process, supply and
@@ -63,6 +69,16 @@ crossings: rtl
 	status=0; for corner in $(CROSSINGS); do for bench in bias comparator leak nonoverlap kick osc; do \
 	  signoff sim crossings/simrot_crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$bench/$$corner || status=1; done; done; exit $$status
+
+# The comparator alone at every crossing of process, passives, supply and
+# temperature in the crossings configuration, outside CI
+GRID := $(foreach process,ff ss,$(foreach passives,wcs bcs,$(foreach supply,1v08 1v32, \
+          $(foreach temp,m40 27 105,$(process)_$(passives)_$(supply)_$(temp)))))
+
+crossings-comparator:
+	status=0; for corner in $(CROSSINGS) $(GRID); do \
+	  signoff sim crossings/simrot_crossings.toml comparator --corner $$corner --samples 0 \
+	    --out build/crossings/comparator/$$corner || status=1; done; exit $$status
 
 # Datasheet curves from their own runs, outside CI (needs matplotlib); run
 # with -j to spread the runs over the cores

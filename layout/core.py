@@ -31,8 +31,12 @@ INTEGRATOR_ROWS = [
      [("T1",   "ptap1", "VSS",  "",     "",     1.0,   1.0,   1),
       ("G1A",  "nmos",  "VC2",  "P1S",  "G1M",  1.0,   0.13,  1),
       ("G1B",  "nmos",  "VSS",  "P1S",  "G1M",  1.0,   0.13,  1),
+      ("F1B",  "nmos",  "VC1",  "P1S",  "F1M",  1.2,   0.13,  1),
+      ("F1A",  "nmos",  "VC",   "P1S",  "F1M",  1.2,   0.13,  1),
       ("R1",   "nmos",  "VC",   "RST",  "NR",   0.5,   0.13,  1),
       ("R2",   "nmos",  "VZ",   "RST",  "NR",   0.5,   0.13,  1),
+      ("F2A",  "nmos",  "VC",   "P2S",  "F2M",  1.2,   0.13,  1),
+      ("F2B",  "nmos",  "VC2",  "P2S",  "F2M",  1.2,   0.13,  1),
       ("G2B",  "nmos",  "VSS",  "P2S",  "G2M",  1.0,   0.13,  1),
       ("G2A",  "nmos",  "VC1",  "P2S",  "G2M",  1.0,   0.13,  1),
       ("T2",   "ptap1", "VSS",  "",     "",     1.0,   1.0,   1)]),
@@ -172,6 +176,7 @@ SPINE_WIDTH   = 0.30
 GATE_LIFT     = 0.37    # gate contact above the active edge
 POLY_BAR      = (0.22, 0.52)
 PAD_HEIGHT    = 0.15    # source and drain vias above the active edge
+NARROW        = 0.3     # narrower single fingers are drawn as dog-bones
 WELL_MARGIN   = 1.50    # row well beyond its devices
 
 LAYER = {
@@ -252,6 +257,8 @@ def draw_device(top, device, x, y, flipped):
     that leave it downwards and those that leave it upwards. A flipped device
     has its gate contact below and its sources and drains wired above."""
     name, kind, drain, gate, source, w, l, ng = device
+    if kind in ("nmos", "pmos") and w < NARROW and ng == 1:
+        return draw_narrow(top, device, x, y, flipped)
     place(top, device_cell(device), x, y)
     if kind in ("ptap1", "ntap1"):
         via(top, x + w / 2, y + w / 2, "Metal1", "Metal2")
@@ -280,6 +287,35 @@ def draw_device(top, device, x, y, flipped):
     box(top, "GatPoly", gates[0] - max(l, 0.3) / 2, edge + POLY_BAR[0] * side,
         gates[-1] + max(l, 0.3) / 2, edge + POLY_BAR[1] * side)
     gate_x = (gates[0] + gates[-1]) / 2
+    gate_y = edge + GATE_LIFT * side
+    via(top, gate_x, gate_y, "GatPoly", "Metal2")
+    box(top, "Metal1", gate_x - 0.145, gate_y - 0.105 * side, gate_x + 0.145, gate_y + 0.25 * side)
+    contact = [(gate, gate_x, gate_y)]
+    return (contact, strips) if flipped else (strips, contact)
+
+
+# Below 0.3 um the kit's PCell draws a dog-bone, with square contact heads
+# wider than the channel, so a narrow device takes its contacts from the
+# heads and its gate beyond them.
+def draw_narrow(top, device, x, y, flipped):
+    name, kind, drain, gate, source, w, l, ng = device
+    place(top, device_cell(device), x, y)
+    side = -1 if flipped else 1
+
+    # contacts in the heads
+    pad_y = y + PAD_HEIGHT
+    strips = []
+    for net, strip_x in ((drain, x + 0.15), (source, x + l + 0.59)):
+        via(top, strip_x, pad_y, "Metal1", "Metal2")
+        box(top, "Metal1", strip_x - 0.145, pad_y - 0.105 * side, strip_x + 0.145, pad_y - 0.245 * side)
+        strips.append((net, strip_x, pad_y))
+
+    # gate neck beyond the heads, then the usual bar
+    edge = y if flipped else y + 0.3
+    gate_x = x + 0.37 + l / 2
+    box(top, "GatPoly", gate_x - l / 2, edge - 0.1 * side, gate_x + l / 2, edge + (POLY_BAR[0] + 0.01) * side)
+    box(top, "GatPoly", gate_x - max(l, 0.3) / 2, edge + POLY_BAR[0] * side,
+        gate_x + max(l, 0.3) / 2, edge + POLY_BAR[1] * side)
     gate_y = edge + GATE_LIFT * side
     via(top, gate_x, gate_y, "GatPoly", "Metal2")
     box(top, "Metal1", gate_x - 0.145, gate_y - 0.105 * side, gate_x + 0.145, gate_y + 0.25 * side)
@@ -525,7 +561,7 @@ def write(cell, path):
     options = pya.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
     layout.write(str(path), options)
-    print(f"core.py: {path.relative_to(ROOT)}  {cell.name}  "
+    print(f"{Path(sys.argv[0]).name}: {path.relative_to(ROOT)}  {cell.name}  "
           f"{cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
 
 

@@ -16,7 +16,10 @@ from pathlib import Path
 # 0.68 um of strip, and a section has two heads instead of 2 n). In ngspice
 # operating points of the kit's rhigh at seven points from -40 to 105 C on
 # the three resistor corners, the ratio stayed within 3.3e-5 of 55/87.
-SECTION = {8: "rhigh w=0.5u l=9.534u b=7", 11: "rhigh w=0.5u l=9.514u b=10"}
+# Strip lengths lie on the 5 nm drawing grid, or the kit's PCell draws the
+# serpentine off the grid.
+SECTION = {8: "rhigh w=0.5u l=9.535u b=7", 11: "rhigh w=0.5u l=9.515u b=10"}
+DUMMY = "rhigh w=0.5u l=10.5u b=0"
 UPPER_SECTIONS, LOWER_SECTIONS = (4, 8), (5, 11)   # count, units each
 
 
@@ -46,8 +49,9 @@ def lines():
         "* Decoupling, 1.5 pF against comparator kickback",
         "XCD VREF VSS cap_cmim w=31.6u l=31.6u",
         "",
-        "* Wire estimate",
-        "CW_VREF VREF VSS 15f",
+        "* Dummy strips at both ends of the drawn row",
+        f"XRD0 VSS VSS VSS {DUMMY}",
+        f"XRD1 VSS VSS VSS {DUMMY}",
         "",
         ".ends divider_ref",
         "",
