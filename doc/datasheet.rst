@@ -73,18 +73,20 @@ The blocks are listed in the following table.
        on VZ of four and a half RREF units plus half a unit for each
        thermometer segment in RREF's path
    * - rotating_integrator
-     - CB 5 pF, CA as two anti-parallel 2.5 pF halves, four rotation
-       switches with stacked nMOS, stacked reset switch from VC to VZ
-       (drawn)
+     - CB 5 pF, CA as two anti-parallel 2.5 pF halves, stacked flip and
+       VSS-side switches that close together on the S nets, wide ramp
+       gates on the A nets, stacked reset switch from VC to VZ
    * - chopped_comparator
      - transmission-gate chopper, nMOS pair with pMOS mirror load,
-       common-source second stage (drawn)
+       common-source second stage
    * - beta_bias
-     - 100 nA beta-multiplier reference with rppd resistor, start-up and
-       READY flag
+     - 117 nA beta-multiplier reference with rppd resistor, start-up and
+       a READY flag that follows the settled current and holds through a
+       supply ramp
    * - nonoverlap_gen
-     - RUN latch on EN, request latch blanked for 43 to 55 ns after each
-       chopper closes, ordered non-overlapping phases, CLK buffer
+     - RUN latch on EN, request latch blanked after each chopper closes
+       until the comparator has settled, ordered non-overlapping phases
+       (flip and VSS-side switches, ramp gates, chopper), CLK buffer
    * - trim_sar
      - successive-approximation search of the trim code (SystemVerilog,
        synthesised for the kit's standard cells)
@@ -194,9 +196,8 @@ and 1.2 V.
 The following table gives the figures at each corner, the slow, typical
 and fast conditions of the specification (its minimum, typical and
 maximum), with the specification's limit, the source of each figure and the bench that
-printed it. Transistor figures are simulated with the integrator and the
-comparator extracted from their layout and the other blocks from their
-schematics.
+printed it. Transistor figures are simulated with every block extracted
+from its layout and estimated wires between the blocks.
 
 .. list-table::
    :header-rows: 1
@@ -209,87 +210,87 @@ schematics.
      - Limit
      - Source, bench
    * - Frequency at the nominal code 58 (kHz)
-     - 26.09
-     - 31.79
-     - 39.45
+     - 26.05
+     - 31.74
+     - 39.01
      - 31.04 to 32.96 at tt, 20 to 45
      - extracted, osc
    * - Frequency at code 0, 27 C (kHz)
      - 37.61
-     - 45.93
-     - 57.43
+     - 45.92
+     - 57.25
      -
      - extracted, temp
    * - Frequency at code 127, 27 C (kHz)
-     - 19.18
-     - 23.27
-     - 28.89
+     - 19.15
+     - 23.22
+     - 28.74
      -
      - extracted, temp
    * - Trimmed frequency at the returned code (kHz)
      -
-     - 31.96 (code 57)
+     - 32.08 (code 56)
      -
      - 31.84 to 32.16
      - extracted with trim_sar, trim
    * - Duty cycle (%)
      - 50.01
      - 50.04
-     - 50.03
+     - 50.04
      - 45 to 55
      - extracted, osc
    * - Duty cycle over 16 mismatch samples (%)
-     - 49.09 to 50.83 over the three corners
+     - 48.58 to 50.55 over the three corners
      -
      -
      - 45 to 55
      - extracted, osc
    * - Supply current, running (uA)
-     - 1.393
-     - 1.763
-     - 2.742
+     - 1.540
+     - 1.943
+     - 2.999
      - 4 at tt (2, stretch)
      - extracted, osc
    * - Frequency change over -40 to 105 C, codes 0 and 127 (%)
-     - 0.73
-     - 0.56
-     - 0.60
+     - 0.76
+     - 0.75
+     - 1.39
      - 2
      - extracted, temp
    * - Frequency change over 1.08 to 1.32 V, codes 0 and 127 (%)
      - 0.15
-     - 0.12
-     - 0.33
+     - 0.10
+     - 0.15
      - 0.5
      - extracted, supply
    * - Start-up time, EN step and 10 us supply ramp (us)
-     - 27.7
-     - 23.2
-     - 19.3
+     - 24.8
+     - 22.9
+     - 21.7
      - 40
      - extracted, startup
    * - First half-period against the settled one (%)
-     - -0.76
-     - -0.40
-     - +0.94
+     - -0.58
+     - -0.29
+     - -0.07
      - 1
      - extracted, startup
    * - Shortest CLK high pulse when EN falls about the first trip (us)
-     - 19.17
-     - 15.74
-     - 12.68
+     - 19.19
+     - 15.76
+     - 12.83
      - 1 or more
      - extracted, startup
    * - Bias start-up, nominal (us)
-     - 2.54
-     - 2.28
-     - 1.97
+     - 2.80
+     - 2.60
+     - 2.24
      - 10
-     - schematic, bias
+     - extracted, bias
    * - Comparator delay on the ramp (ns)
-     - 113
-     - 116
-     - 104
+     - 99
+     - 103
+     - 94
      - 156
      - extracted, comparator
    * - Period jitter, rms, estimate (%)
@@ -301,25 +302,39 @@ schematics.
    * - Leakage on VC at VREF, 16 samples (nA)
      -
      -
-     - 4.95 to 6.51
+     - 5.50 to 6.84
      - 0.8 (plan's budget), missed
      - extracted, leak
+   * - Largest voltage across two terminals of a MOSFET of the
+       integrator or the chopper, nominal, and worst of 16 samples (V)
+     - 1.124, 1.130
+     - 1.234, 1.237
+     - 1.350, 1.352
+     - 1.5 (kit's lv MOS)
+     - extracted, osc
+   * - Largest junction forward bias there, nominal, and worst of 16
+       samples (mV)
+     - 186, 189
+     - 152, 157
+     - 98, 101
+     - 300
+     - extracted, osc
    * - Margin of 32 kHz inside the trim range (%)
-     - 16.61
-     - 27.12
-     - 9.82
+     - 16.31
+     - 27.15
+     - 10.73
      - 5
      - model, model
    * - Model frequency error at the returned code (%)
-     - 0.301
-     - 0.131
-     - 0.148
+     - 0.107
+     - 0.254
+     - 0.124
      - 0.5
      - model, model
    * - Model period against the transistors at code 58 (%)
-     - 0.096
-     - 0.006
-     - 0.050
+     - 0.098
+     - 0.019
+     - 0.072
      - 1
      - model against extracted, model
 
@@ -328,27 +343,55 @@ schematics.
 
 All figures of section 3.1 come from one run: the whole sign-off
 (``signoff run signoff/simrot.toml``) that ``.ci/run`` made on a clean clone
-of commit 70cf488. A later run of commit f6fd8ba, with the same circuits
-and benches, gave the same figures. Both ended SIGNOFF OPEN with 30 of 31
-rows met; the row missed is the leakage on VC, which is the plan's budget
-and not one of the specification's limits, and stands in signoff/pending.
-Nothing is signed off. "extracted" means the macro with the integrator and the comparator
-extracted from their layout and the divider, RREF, bias and phase
-generator from their schematics; "schematic" a bench of that block alone;
-"model" the real-number model with the parameters that the model bench
-measured at that corner. Frequencies at codes 0 and 127 are taken at
-27 C with the process and supply of each corner (temp bench).
+of commit 0281455. It ended SIGNOFF OPEN with every row met but the leakage
+on VC, which is the plan's budget and not one of the specification's
+limits, and stands in signoff/pending. Nothing is signed off. "extracted"
+means the macro with all six blocks extracted from their layouts and
+estimated wires between them, and "model" the real-number model with the
+parameters that the model bench measured at that corner. Frequencies at
+codes 0 and 127 are taken at 27 C with the process and supply of each
+corner (temp bench).
 
 4 Area
 ======
 
-The drawn core holds the integrator and the comparator and measures
-210.3 um by 76.1 um (0.016 mm2, from build/gds/core.gds written by
-``make layout``). LVS gives 12932 um2 of cell area for
-rotating_integrator and 1593 um2 for chopped_comparator. The divider,
-RREF, bias and phase generator are schematics without layout, so the area
-of the whole macro is not known yet. The routed trim_sar holds 12392 um2 of standard cells in a core of
-33530 um2 (37 % utilisation), in the flow's own report of the same run.
+Every block is drawn as a leaf cell by its own script under layout/
+(``make layout``). The cells are not yet placed together, so the area of
+the whole macro is not known. The size of each cell and the area that LVS
+gives for it are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area (um2)
+   * - rotating_integrator
+     - 169.8 um x 76.9 um
+     - 12932
+   * - chopped_comparator
+     - 38.4 um x 41.4 um
+     - 1593
+   * - divider_ref
+     - 102.9 um x 33.8 um
+     - 3476
+   * - rref_trim
+     - 358.3 um x 85.4 um
+     - 30594
+   * - beta_bias
+     - 84.3 um x 70.8 um
+     - 5969
+   * - nonoverlap_gen
+     - 59.3 um x 60.4 um
+     - 3587
+   * - Sum of the cells
+     -
+     - 58151
+
+The integrator and the comparator are placed side by side in the drawn
+core, 210.3 um by 76.9 um (build/gds/core.gds). The routed trim_sar holds
+12392 um2 of standard cells in a core of 33530 um2 (37 % utilisation), in
+the flow's own report of the same run.
 
 5 Trim procedure
 ================
@@ -475,10 +518,16 @@ at codes 0, 58 and 127 at 27 C.
 
 .. image:: trim_transfer.png
 
-7.5 Drawn core
---------------
+7.5 Drawn blocks
+----------------
 
-The last figure shows the drawn core, the integrator and the comparator,
+The next figure shows the drawn core, the integrator and the comparator,
 from build/gds/core.gds (scripts/plot_layout.py, ``make layout-plot``).
 
 .. image:: core_layout.png
+
+The last figure shows the other four drawn blocks side by side at one
+scale, from left to right divider_ref, rref_trim, beta_bias and
+nonoverlap_gen, from their GDS files by the same script.
+
+.. image:: blocks_layout.png

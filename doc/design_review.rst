@@ -29,7 +29,7 @@ that printed them, in the form BENCH at CORNER.
        ss, -40 C, 1.08 V, so the plate of CA lags VC and the period grows.
      - serious
      - VC-side switches of a 16 um pMOS in 8 um fingers and a stacked
-       2 x 6 um nMOS. The 2 mV target is not met at ss_cold (section 4),
+       2 x 6 um nMOS. The 2 mV target is not met at ss_cold (section 5),
        because a wider pMOS takes more charge from the floating plate (D2).
      - osc prints plate_lag_mv, the largest VC to plate difference on the
        ramp (see section 2).
@@ -39,8 +39,9 @@ that printed them, in the form BENCH at CORNER.
      - serious
      - Separate VC-side, VSS-side and chopper phase nets, closed in that
        order by nonoverlap_gen.
-     - osc prints plate_min_mv; nonoverlap prints order_as_ns and
-       order_sc_ns, held by the rows phase_order_as and phase_order_sc.
+     - osc prints plate_min_mv. The order rows phase_order_as and
+       phase_order_sc of the first cut are replaced by phase_order_flip
+       and phase_order_chop with the flip of case G1.
    * - R3
      - An rhigh beta multiplier starves the comparator at ss_cold, so its
        delay passes 156 ns.
@@ -106,7 +107,8 @@ that printed them, in the form BENCH at CORNER.
      - serious
      - nonoverlap_gen drives P1A/P1AB, P1S, P1C/P1CB and the same for P2,
        and the integrator and comparator take those ports.
-     - Rows phase_order_as and phase_order_sc on the nonoverlap bench.
+     - Rows phase_order_flip and phase_order_chop on the nonoverlap bench
+       (phase_order_as and phase_order_sc before the flip of case G1).
 
 2 Cases of the first cut and of the changed plan
 ================================================
@@ -131,7 +133,9 @@ their state are listed below, with the run that covers each.
        back across the input threshold of nonoverlap_gen.
      - serious
      - A request latch that holds from the opening of the old chopper until
-       a 43 to 55 ns blanking delay after the new chopper closes.
+       a blanking delay after the new chopper closes (43 to 55 ns in the
+       first cut, 65 to 155 ns before wiring since the flip of case G1,
+       design notes, section 1.10).
      - Row phase_kick on the nonoverlap bench's kick case, and its planted
        fault; rows clk_pulse_osc, clk_pulse_temp and clk_pulse_supply
        (at least 1000 ns); temp_drift at ff_hot.
@@ -159,8 +163,10 @@ their state are listed below, with the run that covers each.
      - Runs end at the edge that closes their measurement, the trim search
        has no settle period, the nonoverlap bench is one block, the
        resistor segments are serpentines and the benches' pin drivers are
-       sources. The last run took 125.9 CPU-minutes (section 4); the same
-       benches took 246.5 on the machine of an earlier run.
+       sources. With every block drawn the last two runs took 172.0 and
+       182.9 CPU-minutes (section 5), so the budget is missed again and
+       ci_cpu_time is open; before the blocks were drawn the benches took
+       125.9 on this machine and 246.5 on the machine of an earlier run.
      - The CPU time that .ci/run prints.
    * - D5
      - The osc bench at ss_cold stopped with a 100 ns largest step.
@@ -238,8 +244,8 @@ ran no simulation. The cases and their state are listed below.
        codes 0 and 127 at ss_cold and ff_hot, outside CI (design notes,
        section 1.1).
    * - F2
-     - The request latch looks at CMP again 43 to 55 ns after the new
-       chopper closes. Its worst case is fast logic with the slowest ramp
+     - The request latch looks at CMP again 43 to 55 ns (now 65 to
+       155 ns) after the new chopper closes. Its worst case is fast logic with the slowest ramp
        (ff, -40 C, 1.32 V, code 127), where the short pulse was seen.
      - none found
      - None needed.
@@ -260,8 +266,8 @@ ran no simulation. The cases and their state are listed below.
        per nA could cost 1.2 to 1.6 % at code 127.
      - minor
      - None. The nominal circuit leaks within about 1.5 nA of the worst
-       sample, and temp_drift at ff_hot is 0.56 % against a limit of
-       2 %. The first cut lost 1.47 % at 13.5 nA (about 0.11 % per nA),
+       sample, and temp_drift at ff_hot was 0.60 % against a limit of
+       2 % (1.39 % since the flip of case G1, see H8). The first cut lost 1.47 % at 13.5 nA (about 0.11 % per nA),
        so the spread costs about 0.2 %.
      - Row temp_drift at ff_hot and row vc_leak under 16 samples. The
        temp bench has not been run on the worst leak sample.
@@ -274,6 +280,8 @@ ran no simulation. The cases and their state are listed below.
      - None. The supply bench simulates the whole flip, so the loss is in
        its figure.
      - Row supply_drift at ff_hot, codes 0 and 127 (0.33 % and 0.30 % against 0.5 %).
+       With the flip of case G1 no plate rises above VDD, and the figure
+       is 0.15 %.
    * - F6
      - trim_sar leaves DONE for idle as soon as start is low, so with a
        start pulse shorter than the search, done is high for one
@@ -313,13 +321,140 @@ ran no simulation. The cases and their state are listed below.
        section 1.8).
      - Row model_agree at every corner.
 
-4 Figures of the review
+4 Cases of the drawn core and of the plan's second change
+========================================================
+
+The drawn core, the model and the trim logic were read against their own
+benches and run at conditions that those benches do not reach, and the
+plan's second change (the flip, the whole macro drawn, the modes) was read
+by one fresh reader given the specification and the plan. The cases are
+listed below with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the VC-side switch closing about 2 ns before the VSS-side
+       switch, the floating plate of CA rose to 2 VREF in every flip. A
+       MOSFET of the integrator saw 1.509 V at tt and 1.643 V at ff_hot
+       across two terminals, over the 1.5 V of the kit's lv MOS, and the
+       pMOS that had just opened had its junction forward-biased by
+       301 mV and 323 mV (osc).
+     - serious
+     - Flip pairs from VC to each plate close together with the VSS-side
+       pairs on the S net, the wide ramp gates after the flip settles, the
+       chopper last. The figures are 1.12 to 1.35 V and 98 to 186 mV at
+       the three corners, and at most 1.352 V and 189 mV over the 16
+       samples of each (osc, design notes, section 1.10).
+     - Rows device_voltage and junction_forward at every corner, and
+       their _mismatch rows under 16 samples at each corner (osc).
+   * - G2
+     - Fast transistors with slow passives give the least bias current,
+       and the comparator took 148 ns there at 27 C and 1.2 V, 5 % inside
+       the specification's 156 ns. The ends of the temperature range at
+       that crossing were not run.
+     - serious
+     - The bias resistor is 0.98 MOhm instead of 1.165 MOhm, so IBN is
+       79.5 nA at the worst crossing (ff, slow passives, 1.08 V, -40 C)
+       and the delay 135.3 ns there, at most 112 ns elsewhere, for about
+       0.13 uA more supply current at tt (design notes, sections 1.2
+       and 2).
+     - The comparator bench at every crossing of process, passives,
+       supply and temperature, outside CI (design notes, section 2). No
+       crossing comes within a tenth of 156 ns, so none is a row of its
+       own. Row comparator_delay at the three corners.
+   * - G3
+     - CI took 245.7 CPU-minutes on the machine of that run against 180,
+       and drawing the other four blocks adds more.
+     - serious
+     - A READY that follows the settled bias (3 to 4 us after enable
+       instead of 5.5 to 7.4 us), which saved no CPU time because its
+       ramp hold adds devices, a phase generator with four devices fewer
+       in each phase, and the layout fault on the LVS of the divider
+       alone.
+     - The CPU time that .ci/run prints (section 5, D4): 172.0 and
+       182.9 CPU-minutes in two runs of the same cells, so the item
+       ci_cpu_time stays open.
+   * - H1
+     - The plan put code 0 at 29.9 % below nominal at ss_cold, which would
+       miss the 30 % range row.
+     - minor
+     - None to the row. The drawn RREF gives 30.85 %, 30.24 % and 31.23 %
+       below and 36.6 %, 35.9 % and 37.2 % above at tt, ss_cold and ff_hot
+       (rref, extracted).
+     - Rows rref_range_low and rref_range_high of the drawn blocks.
+   * - H2
+     - Closing both rotation switches together needs like resistances. The
+       VSS-side stack of 1 um nMOS against the wide VC-side gate puts the
+       plate that goes to VSS at 1.55 V at ff_hot for about 10 ns.
+     - serious
+     - The VC-side flip pair is the VSS-side stack made 1.2 times wider,
+       so Ra/Rb stays at 1.14 to 1.24 over the flip. Both pairs share one
+       gate net, so their skew is the wire's alone, and the row on the two
+       switch nets of a phase holds the lead of the ramp gates over the
+       flip instead.
+     - Rows device_voltage, junction_forward and their mismatch rows
+       (osc), phase_order_flip at 52 ns or more (nonoverlap), phase_kick
+       (kick).
+   * - H3
+     - A gate boost puts VREF plus the boost on the gate at the trip, over
+       1.5 V.
+     - minor
+     - No boost is used.
+     - Row device_voltage.
+   * - H4
+     - No row held the flip's budget, and the locked gap rows of the drawn
+       phase generator (1 ns) are looser than the design's 5 ns.
+     - minor
+     - Project rows on the device voltage, the junction bias and the order
+       of the flip, and the gap rows stay at 5 to 20 ns. The first cut's
+       rows phase_order_as and phase_order_sc no longer describe the
+       order, and phase_order_flip and phase_order_chop replace them.
+     - Rows device_voltage, junction_forward, phase_order_flip,
+       phase_order_chop, phase_gap_p1p2, phase_gap_p2p1.
+   * - H5
+     - Half a trim step and one count take 0.42 % of the 0.5 % at the slow
+       corner's trimmed code, and a 32.768 kHz target rounds by 0.045 %.
+     - minor
+     - The 32.768 kHz target belongs to the trim target input of the
+       plan's modes, which is not built yet.
+     - Row model_trim at every corner for 32 kHz.
+   * - H6
+     - The plan's reset text and ports had drifted from the circuit.
+     - minor
+     - The plan now describes the reset load of RREF units on VZ.
+     - None needed.
+   * - H7
+     - The plan's CPU savings did not close the budget before the drawn
+       blocks were added.
+     - minor
+     - As G3.
+     - As G3.
+   * - H8
+     - The drift budget had no line for V0, which alone was worth about
+       0.8 % from 27 to 105 C at ff in the first cut.
+     - minor
+     - With the new flip, V0 moves by 1.3 mV from 27 to 105 C at ff_hot
+       against 10.9 mV before (design notes, section 1.10). The V0 rise
+       had offset most of the leakage term, so temp_drift at ff_hot grew
+       from 0.60 to 1.39 %, inside the specification's 2 %, and the
+       leakage budget (row vc_leak) is still missed.
+     - Row temp_drift at every corner (0.75, 0.76 and 1.39 % at tt,
+       ss_cold and ff_hot).
+
+5 Figures of the review
 =======================
 
 The review's own figures are printed by the benches and carry no row of
 their own, except where a row is named. They come from the whole sign-off
-run of CI on a clean clone (commit 70cf488, extracted integrator and
-comparator), unless another run is named.
+run of CI on a clean clone (commit 0281455, every block extracted), unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -332,53 +467,57 @@ comparator), unless another run is named.
    * - R1
      - Largest VC to plate difference on the ramp (plate_lag_mv), target
        under 2 mV
-     - 3.93 mV, over target
+     - 3.52 mV, over target
      - osc at ss_cold
    * - R1
      - The same at the other corners
-     - 0.25 mV, 0.13 mV
+     - 0.21 mV, 0.11 mV
      - osc at tt, osc at ff_hot
    * - R2
      - Lowest plate voltage during a flip (plate_min_mv), limit -200 mV
-     - -11.2 mV
+     - -10.3 mV
      - osc at ss_cold
    * - R3, E5
      - Comparator delay on the real ramp, extracted (row comparator_delay)
-     - 116 ns, 113 ns, 104 ns
+     - 103 ns, 99 ns, 94 ns
      - comparator at tt, ss_cold, ff_hot
    * - R8, D2
      - Leakage leaving VC in P1 (row vc_leak), budget 0.8 nA
-     - 4.95 to 6.51 nA over 16 samples, over budget
+     - 5.50 to 6.84 nA over 16 samples, over budget
      - leak at ff_hot
    * - C1
      - Shortest CLK high pulse of the macro with EN falling at nine offsets
        from 40 ns before to 5 us after the first trip (row no_runt); every
        case stopped
-     - 15741 ns, 19171 ns, 12681 ns
+     - 15764 ns, 19194 ns, 12829 ns
      - startup at tt, ss_cold and ff_hot
-   * - C2
-     - Order of closing, VC side to VSS side (row phase_order_as)
-     - 1.89 ns, 2.23 ns, 1.92 ns
+   * - C2, G1
+     - Lead of the ramp gates over the flip switches (row
+       phase_order_flip)
+     - 63.7 ns, 67.1 ns, 74.9 ns
      - nonoverlap at tt, ss_cold and ff_hot
    * - D1
      - Shortest CLK pulse with a kick after each closing chopper (row
        phase_kick)
-     - 998 ns, 994 ns, 997 ns
+     - 974 ns, 991 ns, 966 ns
      - kick at tt, ss_cold and ff_hot
    * - D1
      - Shortest CLK pulse over every code and temperature (row
        clk_pulse_temp)
-     - 10855 ns, 13245 ns, 8681 ns
+     - 10871 ns, 13248 ns, 8716 ns
      - temp at tt, ss_cold and ff_hot
    * - D3
      - First half-period against the settled one, EN step and supply ramp
        (row first_half)
-     - -0.40 %, -0.76 %, +0.94 %
+     - -0.29 %, -0.58 %, -0.07 %
      - startup at tt, ss_cold and ff_hot
    * - D4
      - CPU time of the whole of CI
-     - 125.9 minutes (20 minutes on 8 cores) alone on the machine, inside
-       the 180 allowed; 246.5 and 239.8 minutes (36 minutes) for the same
-       benches on the machine of the earlier runs, 314.2 for a9e44f0
-     - .ci/run on clean clones of commits f6fd8ba, 70cf488, ae57326 and
-       a9e44f0
+     - 172.0 and 182.9 minutes (30 and 31 minutes on 8 cores) alone on
+       the machine, with every block drawn and the configuration of the
+       drawn blocks, the second over the 180 allowed; 125.9 minutes
+       before the blocks were drawn;
+       246.5 and 239.8 minutes (36 minutes) for the benches of the first
+       drawn core on the machine of the earlier runs, 314.2 for a9e44f0
+     - .ci/run on clean clones of commits 0281455, 6b7ed37, f6fd8ba,
+       70cf488, ae57326 and a9e44f0

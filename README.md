@@ -6,7 +6,7 @@ The integrator rotates its capacitors. CB stays between VC and VSS, and CA is fl
 
 ## 1 Block diagram
 
-The macro contains six analog blocks. The phase nets are split by switch, so that the VC-side switch, the VSS-side switch and the chopper close in that order.
+The macro contains six analog blocks. The phase nets are split by switch. The S net of a phase closes the VSS-side switch and a flip switch from VC together, the A nets close the wide ramp gates once the flip has settled, and the chopper closes last.
 
 ```
             EN ──────────────────────────────┐
@@ -25,16 +25,16 @@ The macro contains six analog blocks. The phase nets are split by switch, so tha
                                      └───────────────────────┘
 ```
 
-The blocks are listed in the next table. Each is one SPICE subcircuit in circuits/, and simrot_osc.sp wires them into the macro. While RST holds VC on VZ, RREF already runs into the reset load, so the first ramp starts near V0 with RREF charged and the first CLK edge already lies within 1 % of the settled half-period at the nominal code (at the ends of the trim range within 2 %, design notes, section 1.1). The integrator and the comparator form the drawn core (section 4).
+The blocks are listed in the next table. Each is one SPICE subcircuit in circuits/, and simrot_osc.sp wires them into the macro. While RST holds VC on VZ, RREF already runs into the reset load, so the first ramp starts near V0 with RREF charged and the first CLK edge already lies within 1 % of the settled half-period at the nominal code (at the ends of the trim range within 2 %, design notes, section 1.1). Every block is drawn as a leaf cell and simulated from its extracted layout in every bench of the macro (section 3).
 
 | Cell | Function |
 |---|---|
 | divider_ref | 32 + 55 equal rhigh units in four 8-unit and five 11-unit serpentine sections, VREF = 55/87 VDD, 1.5 pF decoupling, enable switch |
 | rref_trim | RREF from VDD to VC: fixed rppd and rhigh part, 7 thermometer and 4 binary rppd segments (each one serpentine of 1 to 16 unit strips) with pMOS shorting switches, and a reset load on VZ that follows the thermometer code |
-| rotating_integrator | CB 5 pF, CA as two anti-parallel 2.5 pF halves, four rotation switches with stacked nMOS, stacked reset switch from VC to VZ (drawn) |
-| chopped_comparator | transmission-gate chopper, nMOS pair with pMOS mirror load, common-source second stage (drawn) |
-| beta_bias | 100 nA reference with rppd resistor, start-up, READY flag |
-| nonoverlap_gen | RUN latch on EN, request latch blanked for 43 to 55 ns after each chopper closes, ordered non-overlapping phases, CLK buffer |
+| rotating_integrator | CB 5 pF, CA as two anti-parallel 2.5 pF halves, stacked flip and VSS-side switches on the S nets, wide ramp gates on the A nets, stacked reset switch from VC to VZ |
+| chopped_comparator | transmission-gate chopper, nMOS pair with pMOS mirror load, common-source second stage |
+| beta_bias | 117 nA reference with rppd resistor, start-up, READY flag that follows the settled current and holds through a supply ramp |
+| nonoverlap_gen | RUN latch on EN, request latch blanked after each chopper closes until the comparator has settled, ordered non-overlapping phases, CLK buffer |
 | trim_sar (rtl/) | successive-approximation trim against a 16 MHz tester clock, with an error output for a part outside the trim range or a stopped clock |
 
 ## 2 Pins
@@ -50,45 +50,62 @@ The macro's pins are listed below.
 
 ## 3 Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit 70cf488 (later runs of commits ae57326 and f6fd8ba, with the same circuits and benches, gave the same figures), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: 30 of the 31 rows passed, the one that failed (vc_leak) is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with the integrator and the comparator extracted from their drawn layout and every other block from its schematic; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs.
+The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit 0281455, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: every row passed but vc_leak, which is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with all six blocks extracted from their drawn layouts, with estimated wires between them; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| run_typical, frequency at code 58 | 31.04 to 32.96 kHz | 31.79 kHz, met | tt | extracted |
-| run_corners, frequency at code 58 | 20 to 45 kHz | 26.09 to 39.45 kHz, met | ss_cold, ff_hot | extracted |
+| run_typical, frequency at code 58 | 31.04 to 32.96 kHz | 31.74 kHz, met | tt | extracted |
+| run_corners, frequency at code 58 | 20 to 45 kHz | 26.05 to 39.01 kHz, met | ss_cold, ff_hot | extracted |
 | duty | 45 to 55 % | 50.01 to 50.04 %, met | tt | extracted |
-| duty_mismatch, 16 samples a corner | 45 to 55 % | 49.09 to 50.83 %, met | ss_cold | extracted |
-| supply_current | 4 uA | 1.763 uA, met | tt | extracted |
-| supply_current_low (stretch) | 2 uA | 1.763 uA, met | tt | extracted |
-| start_time, EN step and 10 us supply ramp | 40 us | 19.3 to 27.7 us, met | ss_cold | extracted |
-| first_half, first half-period against the settled one | 1 % | 0.40 % at tt, 0.76 % at ss_cold, 0.94 % at ff_hot, met | ff_hot | extracted |
-| no_runt, EN falling at nine offsets about the first trip | 1000 ns | 12.7 to 19.2 us, met | ff_hot | extracted |
-| clk_pulse_osc, clk_pulse_temp, clk_pulse_supply, shortest CLK pulse | 1000 ns | 8.68 us or more, met | ff_hot | extracted |
-| temp_drift, codes 0 and 127, -40 to 105 C | 2 % | 0.56 % at tt, 0.73 % at ss_cold, 0.60 % at ff_hot, met | ss_cold | extracted |
-| supply_drift, codes 0 and 127, 1.08 to 1.32 V | 0.5 % | 0.12 % at tt, 0.15 % at ss_cold, 0.33 % at ff_hot, met | ff_hot | extracted |
-| trim_freq | 31.84 to 32.16 kHz | 31.96 kHz at the returned code 57, done at 514.3 us, met | tt | extracted, with trim_sar in d_cosim |
-| comparator_delay | 156 ns | 104 to 116 ns, met | tt | extracted |
-| bias_start, and under 16 mismatch samples a corner | 10 us | 1.97 to 2.54 us, and 1.94 to 2.70 us, met | ss_cold | schematic of beta_bias |
-| vc_leak, leakage on VC, 16 samples (project row, plan's budget) | 0.8 nA | 4.95 to 6.51 nA, open | ff_hot | extracted |
+| duty_mismatch, 16 samples a corner | 45 to 55 % | 48.58 to 50.55 %, met | ss_cold | extracted |
+| supply_current | 4 uA | 1.943 uA, met | tt | extracted |
+| supply_current_low (stretch) | 2 uA | 1.943 uA, met | tt | extracted |
+| start_time, EN step and 10 us supply ramp | 40 us | 18.3 to 24.8 us, met | ss_cold | extracted |
+| first_half, first half-period against the settled one | 1 % | 0.29 % at tt, 0.58 % at ss_cold, 0.07 % at ff_hot, met | ss_cold | extracted |
+| no_runt, EN falling at nine offsets about the first trip | 1000 ns | 12.8 to 19.2 us, met | ff_hot | extracted |
+| clk_pulse_osc, clk_pulse_temp, clk_pulse_supply, shortest CLK pulse | 1000 ns | 8.72 us or more, met | ff_hot | extracted |
+| temp_drift, codes 0 and 127, -40 to 105 C | 2 % | 0.75 % at tt, 0.76 % at ss_cold, 1.39 % at ff_hot, met | ff_hot | extracted |
+| supply_drift, codes 0 and 127, 1.08 to 1.32 V | 0.5 % | 0.10 % at tt, 0.15 % at ss_cold, 0.15 % at ff_hot, met | ss_cold | extracted |
+| trim_freq | 31.84 to 32.16 kHz | 32.08 kHz at the returned code 56, done at 544.0 us, met | tt | extracted, with trim_sar in d_cosim |
+| comparator_delay | 156 ns | 94 to 103 ns, met | tt | extracted |
+| bias_start, and under 16 mismatch samples a corner | 10 us | 2.24 to 2.80 us, and 2.15 to 3.23 us, met | ss_cold | extracted |
+| vc_leak, leakage on VC, 16 samples (project row, plan's budget) | 0.8 nA | 5.50 to 6.84 nA, open | ff_hot | extracted |
+| device_voltage, and under 16 mismatch samples a corner (project rows) | 1.5 V | 1.12 to 1.35 V, met | ff_hot | extracted |
+| junction_forward, and under 16 mismatch samples a corner (project rows) | 300 mV | 88 to 189 mV, met | ss_cold | extracted |
 | jitter (stretch, estimate from .noise) | 0.1 % rms | 0.028 to 0.031 %, met | ff_hot | extracted |
-| phase_order_as, phase_order_sc | 1 ns | 1.89 to 2.23 ns, met | tt | schematic of nonoverlap_gen |
-| phase_gap_p1p2, phase_gap_p2p1 | 5 to 20 ns | 12.4 to 14.5 ns, met | ff_hot | schematic of nonoverlap_gen |
-| phase_kick, shortest CLK pulse with a kick after each chopper | 900 ns | 994 to 998 ns, met | ss_cold | schematic of nonoverlap_gen |
-| model_range, margin of 32 kHz inside the trim range | 5 % | 27.12 % at tt, 16.61 % at ss_cold, 9.82 % at ff_hot, met | ff_hot | model |
-| model_trim, error at the code that the search returns | 0.5 % | 0.131 % at tt (code 57), 0.301 % at ss_cold (code 22), 0.148 % at ff_hot (code 102), met | ss_cold | model |
-| model_agree, model period against the transistors at code 58 | 1 % | 0.006 % at tt, 0.096 % at ss_cold, 0.050 % at ff_hot, met | ss_cold | model against extracted |
+| phase_order_flip, ramp gates after the flip switches | 52 ns | 63.7 to 74.9 ns, met | tt | extracted |
+| phase_order_chop, chopper after the ramp gates | 1 ns | 3.57 to 4.82 ns, met | ff_hot | extracted |
+| phase_gap_p1p2, phase_gap_p2p1 | 5 to 20 ns | 9.99 to 12.64 ns, met | tt | extracted |
+| phase_kick, shortest CLK pulse with a kick after each chopper | 900 ns | 966 to 991 ns, met | ff_hot | extracted |
+| model_range, margin of 32 kHz inside the trim range | 5 % | 27.15 % at tt, 16.31 % at ss_cold, 10.73 % at ff_hot, met | ff_hot | model |
+| model_trim, error at the code that the search returns | 0.5 % | 0.254 % at tt (code 56), 0.107 % at ss_cold (code 22), 0.124 % at ff_hot (code 99), met | tt | model |
+| model_agree, model period against the transistors at code 58 | 1 % | 0.019 % at tt, 0.098 % at ss_cold, 0.072 % at ff_hot, met | ss_cold | model against extracted |
 | rtl_bench, failed checks of the logic bench (12 cases) | 0 | 0, met | | logic |
 | rtl_reset, outputs unknown after reset | 0 | 0, met | | logic |
 | flow_setup, flow_hold, worst slack at the slow and fast corners, 5 % derate | 0 ns | setup 7.465 ns, hold 0.068 ns, met | | flow |
 | flow_route, routing and antenna violations | 0 | 0, met | | flow |
 
-The drawn core has its own configuration, signoff/simrot_core.toml, which in the same run ended SIGNOFF PASS: zero DRC errors and an LVS match on both cells, comparator_delay met on the extracted comparator at the three corners, and its planted layout fault caught. The core measures 210.3 um by 76.1 um (about 0.016 mm2, from build/gds/core.gds); lvs gives 12932 um2 for rotating_integrator and 1593 um2 for chopped_comparator. The project's own script layout/kit_rules.py measures two of the kit's rules on the core: every N+ area outside an NWell lies within 10.5 um of a substrate tie (LU.b, limit 20 um), and no wide-metal space is violated. The whole of CI took 125.9 CPU-minutes and 20 minutes on 8 cores in the clean-clone run of commit f6fd8ba, with nothing else running, inside the 180 CPU-minutes allowed. The same circuits and benches took 246.5 and 239.8 CPU-minutes (36 minutes) in the runs of commits 70cf488 and ae57326 on the machine of that time, so the figure follows the machine; the attempts to cut it are in the design notes, section 1.5. The design review's own figures are in the design review, section 4, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
+The drawn blocks have two configurations of their own, which in the same run ended SIGNOFF PASS: signoff/simrot_core.toml for the integrator and the comparator (comparator_delay on the extracted comparator) and signoff/simrot_blocks.toml for the other four blocks (the divider's ratio, RREF's steps and range over all 128 codes, the bias start-up and the phase generator's gaps, each on the extracted block alone), with zero DRC errors, an LVS match on every cell and each planted layout fault caught. The cell areas that LVS gives are listed below; the blocks are not yet placed together, so the macro's own area is not known.
 
-The drawn core is shown below (doc/core_layout.png, made by `make layout-plot` from build/gds/core.gds): the eight MIM units of CA and CB with the switch rows between them on the left, the comparator on the right.
+| Cell | Size | Area |
+|---|---|---|
+| rotating_integrator | 169.8 um x 76.9 um | 12932 um2 |
+| chopped_comparator | 38.4 um x 41.4 um | 1593 um2 |
+| divider_ref | 102.9 um x 33.8 um | 3476 um2 |
+| rref_trim | 358.3 um x 85.4 um | 30594 um2 |
+| beta_bias | 84.3 um x 70.8 um | 5969 um2 |
+| nonoverlap_gen | 59.3 um x 60.4 um | 3587 um2 |
+| Sum | | 58151 um2 |
+
+The project's own script layout/kit_rules.py measures two of the kit's rules on every drawn cell: every N+ area outside an NWell lies within 20 um of a substrate tie (LU.b), and no wide-metal space is violated. The whole of CI took 172.0 CPU-minutes and 30 minutes on 8 cores in the clean-clone run of commit 0281455, and 182.9 CPU-minutes and 31 minutes in the run of commit 6b7ed37, whose cells are the same to the shape, with nothing else running in either; the second is over the 180 CPU-minutes allowed, so ci_cpu_time stands in signoff/pending; the benches of the first drawn core took about twice as long on the machine of an earlier run as on this one (design notes, section 1.5). The design review's own figures are in the design review, section 5, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
+
+The drawn core is shown below (doc/core_layout.png, made by `make layout-plot` from build/gds/core.gds): the eight MIM units of CA and CB with the switch rows between them on the left, the comparator on the right. The other four blocks follow at one scale (doc/blocks_layout.png, the same target): divider_ref, rref_trim, beta_bias and nonoverlap_gen.
 
 ![drawn core](doc/core_layout.png)
 
-The waveforms of the osc bench at tt are plotted below (doc/osc_tt.png, made by `make plot` with scripts/plot_osc.py from an osc run at tt of commit 70cf488, extracted core, 31.79 kHz). VC rests on the reset level until RST releases, then ramps to VREF in each half-cycle; the plate that has just been flipped rises to about 2 VREF for a few nanoseconds before the VSS-side switch closes, and CLK is high in P2. The run ends at the second rising edge of CLK.
+![drawn blocks](doc/blocks_layout.png)
+
+The waveforms of the osc bench at tt are plotted below (doc/osc_tt.png, made by `make plot` with scripts/plot_osc.py from an osc run at tt of commit fd25dc2, every block extracted, 31.74 kHz). VC rests on the reset level until RST releases, then ramps to VREF in each half-cycle. At each trip the flip switches pull the plate that goes to VSS down and the other plate up to VC together, so neither plate leaves the range from VSS to about VREF, and CLK is high in P2. The run ends at the second rising edge of CLK.
 
 ![osc bench at tt](doc/osc_tt.png)
 
@@ -99,9 +116,9 @@ The project needs these tools on the PATH: `signoff` (the sign-off command, inst
 Two commands do everything on a fresh machine:
 
     make sim      # the oscillator at the typical corner: frequency, duty cycle, supply current
-    make check    # the core's layout, the tests, the kit rules, then signoff run on each configuration in signoff/
+    make check    # the layouts, the tests, the kit rules, then signoff run on each configuration in signoff/
 
-`signoff run` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints. While designing, one bench runs at one corner with `make bench BENCH=osc CORNER=tt`. `make layout` draws the core into build/gds/ (never committed), and `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature, outside CI.
+`signoff run` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints. While designing, one bench runs at one corner with `make bench BENCH=osc CORNER=tt`. `make layout` draws every block into build/gds/ (never committed), `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature, and `make crossings-comparator` the comparator at every crossing of process, passives, supply and temperature, both outside CI.
 
 ## 5 Files
 
@@ -114,9 +131,9 @@ Two commands do everything on a fresh machine:
 | model/ | the real-number model of the oscillator, its testbench with trim_sar, and a transfer printer for the curves |
 | flow/ | the script, configuration and SDC that take trim_sar through the OpenROAD flow |
 | curves/ | configuration and deck of the runs behind the datasheet's curves, outside CI |
-| layout/ | core.py, the klayout.db script that draws the core, and kit_rules.py, which measures LU.b and the wide-metal space |
+| layout/ | one klayout.db script for each drawn cell (core.py draws the integrator and the comparator), and kit_rules.py, which measures LU.b and the wide-metal space |
 | scripts/ | generators of the two regular netlists, rref_trim.sp and divider_ref.sp, the model and rtl benches, and the plot scripts |
-| signoff/ | sign-off configurations of the macro (simrot) and of the drawn core (simrot_core), the locked limits and the open items |
+| signoff/ | sign-off configurations of the macro (simrot), of the drawn core (simrot_core) and of the other drawn blocks (simrot_blocks), the locked limits and the open items |
 | crossings/ | configuration of the crossings run, outside sign-off |
 | tests/ | tests of the measurement code, the model, the benches' readers and the kit rule script, with their cases, and the planted faults |
 | doc/ | datasheet, design review, design notes and the plots |
