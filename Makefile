@@ -4,12 +4,13 @@
 
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/simrot.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= osc
 
-.PHONY: all rtl netlists sim plot layout layout-plot bench test check crossings crossings-comparator curves clean
+.PHONY: all rtl netlists sim plot layout lef layout-plot bench test check crossings crossings-comparator curves clean
 
 all: rtl
 
@@ -37,13 +38,24 @@ plot:
 	  "osc bench at tt, code 58, every block extracted, make plot at $$(git rev-parse --short HEAD)"
 
 # Drawn cells and their pictures (KLayout's Python)
-LAYOUT_SCRIPTS := core divider_ref rref_trim beta_bias nonoverlap_gen
-KIT_RULES      := core:lu_b,metal5 divider_ref:lu_b,metal5 rref_trim:lu_b beta_bias:lu_b,metal5 nonoverlap_gen:lu_b
+LAYOUT_SCRIPTS := core divider_ref rref_trim beta_bias nonoverlap_gen simrot_osc
+KIT_RULES      := core:lu_b,metal5 divider_ref:lu_b,metal5 rref_trim:lu_b beta_bias:lu_b,metal5 nonoverlap_gen:lu_b simrot_osc:lu_b,metal5
 
+# The macro's LVS netlist is its schematic without the wire estimates,
+# which are no devices.
 layout:
 	for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) layout/$$script.py || exit 1; done
+	mkdir -p build/lvs
+	sed '/^CW_/d' circuits/simrot_osc.sp > build/lvs/simrot_osc.sp
+
+# Abstract of the macro (Magic)
+lef: layout
+	mkdir -p build/lef
+	magic -dnull -noconsole -T $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2 layout/simrot_osc_lef.tcl \
+	  > build/lef/simrot_osc.log 2>&1 || { tail -20 build/lef/simrot_osc.log; exit 1; }
 
 layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py doc/macro_layout.png build/gds/simrot_osc.gds
 	$(PYTHON_EXE) scripts/plot_layout.py doc/core_layout.png build/gds/core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py doc/blocks_layout.png build/gds/divider_ref.gds build/gds/rref_trim.gds \
 	  build/gds/beta_bias.gds build/gds/nonoverlap_gen.gds
@@ -57,7 +69,7 @@ test:
 
 # Kit rules on every drawn cell, then every sign-off configuration, each
 # run even where another fails
-check: rtl layout test
+check: rtl layout lef test
 	status=0; for rule in $(KIT_RULES); do cell=$${rule%%:*}; \
 	  $(PYTHON) layout/kit_rules.py --top $$cell --need $${rule#*:} build/gds/$$cell.gds || status=1; done; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
