@@ -19,11 +19,17 @@ VRST rst_in 0 PWL(0 0 0.5u 0 0.502u {vdd})
 VSTART start_in 0 PWL(0 0 20u 0 20.002u {vdd})
 
 * Search in Icarus
-AIN [ref_in rst_in start_in clk] [ref_d rst_d start_d osc_d] to_logic
+VONE one_in 0 {vdd}
+VZERO zero_in 0 0
+AIN [ref_in rst_in start_in clk one_in zero_in] [ref_d rst_d start_d osc_d one_d zero_d] to_logic
 * One threshold: between two thresholds the bridge gives an unknown state,
 * and 0 to x and x to 1 are two posedges in trim_sar.
 .model to_logic adc_bridge in_low={vdd*0.5} in_high={vdd*0.5} rise_delay=1e-10 fall_delay=1e-10
-ASAR [ref_d rst_d start_d osc_d] [c6 c5 c4 c3 c2 c1 c0 done_d error_d] search
+* The target bits follow osc_d, MSB first: 16000 (0011 1110 1000 0000),
+* two periods of 32.000 kHz in sixteenths of a reference cycle.
+ASAR [ref_d rst_d start_d osc_d
++ zero_d zero_d one_d one_d one_d one_d one_d zero_d one_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d]
++ [c6 c5 c4 c3 c2 c1 c0 done_d error_d] search
 * The outputs of the search leave with a delay of one largest step. A
 * shorter delay makes d_cosim cut the analog step back to the output's
 * time, and where ngspice then rejects that step, Icarus has already run

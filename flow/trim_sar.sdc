@@ -24,6 +24,8 @@ set_timing_derate -late  1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
+# target is held through a search, yet it is timed like a synchronous input
+# and not false-pathed, so logic on clk_ref can drive it.
 set_input_delay  -clock clk_ref -max $port_budget [all_inputs -no_clocks]
 set_input_delay  -clock clk_ref -min 0.0          [all_inputs -no_clocks]
 set_output_delay -clock clk_ref -max $port_budget [all_outputs]

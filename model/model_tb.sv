@@ -9,13 +9,14 @@ module model_tb;
     localparam real REF_HALF_NS = 31.25;     // 16 MHz tester clock
     localparam real TIMEOUT_NS  = 3.0e6;     // about five times the search
 
-    logic       clk_ref = 1'b0;
-    logic       rst_n   = 1'b0;
-    logic       start   = 1'b0;
-    logic       enable  = 1'b0;
-    logic       osc_clk;
-    logic [6:0] code;
-    logic       done;
+    logic        clk_ref = 1'b0;
+    logic        rst_n   = 1'b0;
+    logic        start   = 1'b0;
+    logic        enable  = 1'b0;
+    logic        osc_clk;
+    logic [15:0] target;
+    logic [6:0]  code;
+    logic        done;
 
     simrot_model model (
         .enable (enable),
@@ -29,6 +30,7 @@ module model_tb;
         .rst_n   (rst_n),
         .start   (start),
         .osc_clk (osc_clk),
+        .target  (target),
         .code    (code),
         .done    (done)
     );
@@ -43,9 +45,13 @@ module model_tb;
         real done_ns;
         int  returned;
         int  nominal;
+        int  word;
 
         if (!$value$plusargs("nominal_code=%d", nominal) || nominal < 0 || nominal > 127)
             $fatal(1, "model_tb: no +nominal_code=CODE from 0 to 127");
+        if (!$value$plusargs("target=%d", word) || word <= 0 || word > 16'hffff)
+            $fatal(1, "model_tb: no +target=WORD from 1 to 65535");
+        target = word;
 
         #200;
         @(negedge clk_ref) rst_n = 1'b1;

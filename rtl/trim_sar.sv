@@ -5,18 +5,24 @@
 `timescale 1ns / 1ps
 
 module trim_sar #(
-    parameter int unsigned TARGET_COUNT = 1000,  // 2 periods of 32 kHz at a 16 MHz reference
-    parameter int unsigned COUNT_BITS   = 12,
-    parameter int unsigned LIMIT_COUNT  = 5      // 0.5 %, the trim tolerance
+    parameter int unsigned COUNT_BITS    = 12,
+    parameter int unsigned FRACTION_BITS = 4,
+    parameter int unsigned LIMIT_COUNT   = 5     // 0.5 %, the trim tolerance
 ) (
-    input  logic       clk_ref,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       osc_clk,
-    output logic [6:0] code,
-    output logic       done,
-    output logic       error
+    input  logic                                clk_ref,
+    input  logic                                rst_n,
+    input  logic                                start,
+    input  logic                                osc_clk,
+    // clk_ref cycles in two periods, unsigned with FRACTION_BITS fraction
+    // bits, held from start to done
+    input  logic [COUNT_BITS+FRACTION_BITS-1:0] target,
+    output logic [6:0]                          code,
+    output logic                                done,
+    output logic                                error
 );
+
+    localparam int unsigned FINE_BITS  = COUNT_BITS + FRACTION_BITS;
+    localparam int unsigned LIMIT_FINE = LIMIT_COUNT << FRACTION_BITS;
 
     typedef enum logic [2:0] {IDLE, ALIGN, COUNT, DECIDE, FINAL, DONE} state_t;
 
@@ -61,18 +67,32 @@ module trim_sar #(
     logic                  failed;
     logic [6:0]            nearest_code;
     logic [COUNT_BITS-1:0] nearest_count;
+    logic                  too_fast;
 
-    function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] value);
-        return (value > TARGET_COUNT) ? value - TARGET_COUNT : TARGET_COUNT - value;
+    // whole counts on the target's scale
+    function automatic logic [FINE_BITS-1:0] fine(input logic [COUNT_BITS-1:0] value);
+        return {value, {FRACTION_BITS{1'b0}}};
+    endfunction
+
+    // one subtractor, negated when the count is short
+    function automatic logic [FINE_BITS-1:0] distance(input logic [COUNT_BITS-1:0] value);
+        logic signed [FINE_BITS:0] difference;
+        difference = $signed({1'b0, fine(value)}) - $signed({1'b0, target});
+        return FINE_BITS'((difference < 0) ? -difference : difference);
     endfunction
 
     // An end code still more than LIMIT_COUNT away means the oscillator lies
     // outside the trim range. Inside the range the end code lands within half
     // a step (0.37 % at code 0) and one count of the target, under the limit.
+    // The limit stays in whole counts at every target. At 32.768 kHz half a
+    // step and one count come to 4.6 counts, still under the 5 counts
+    // (0.51 %), and scaling the limit with the target would need a multiplier.
     function automatic logic out_of_range(input logic [6:0]            value,
                                           input logic [COUNT_BITS-1:0] counted);
-        return (value == 7'd0 || value == 7'd127) && distance(counted) > LIMIT_COUNT;
+        return (value == 7'd0 || value == 7'd127) && distance(counted) > LIMIT_FINE;
     endfunction
+
+    assign too_fast = fine(measured) < target;
 
     // A search starts on start high in IDLE, or on a rising start in any
     // other state, which abandons the search under way.
@@ -159,7 +179,7 @@ module trim_sar #(
                 // keep the bit while the oscillator is still too fast
                 DECIDE: begin
                     if (count != '1) count <= count + 1'b1;
-                    if (measured < TARGET_COUNT) begin
+                    if (too_fast) begin
                         result    <= trial;
                         count_low <= measured;
                     end else begin
@@ -168,7 +188,7 @@ module trim_sar #(
                     if (bit_index == 3'd0) begin
                         // A plain search stops up to one step away, so the neighbour is measured too.
                         final_step <= 1'b1;
-                        if (measured < TARGET_COUNT) begin
+                        if (too_fast) begin
                             if (trial == 7'd127) begin
                                 failed <= out_of_range(trial, measured);
                                 state  <= DONE;
@@ -182,7 +202,7 @@ module trim_sar #(
                         end
                     end else begin
                         bit_index <= bit_index - 1'b1;
-                        trial     <= ((measured < TARGET_COUNT) ? trial : result) | (7'd1 << (bit_index - 1'b1));
+                        trial     <= (too_fast ? trial : result) | (7'd1 << (bit_index - 1'b1));
                         state     <= COUNT;
                     end
                 end

@@ -11,9 +11,8 @@ module trim_sar_tb;
     // ------------------------------------------------------------------------
 
     localparam real REF_HALF_NS  = 31.25;      // 16 MHz tester clock
-    localparam real TARGET_HZ    = 32.0e3;
-    localparam real COUNT_HZ     = 32.0;       // one count of the search, 0.1 %
-    localparam real LIMIT_HZ     = 160.0;      // LIMIT_COUNT of trim_sar, 5 counts
+    localparam real FINE_COUNTS  = 16.0;       // target steps in one count, 4 fraction bits
+    localparam real LIMIT_COUNTS = 5.0;        // LIMIT_COUNT of trim_sar
     localparam int  WINDOW_LIMIT = 4096;       // reference cycles of the full counter
     localparam int  SEARCH_LIMIT = 10 * WINDOW_LIMIT + 64;   // alignment and nine windows
     localparam real BENCH_LIMIT  = 8.0 * SEARCH_LIMIT * 2.0 * REF_HALF_NS;
@@ -25,16 +24,17 @@ module trim_sar_tb;
     // Design and model
     // ------------------------------------------------------------------------
 
-    logic       clk_ref = 1'b0;
-    logic       rst_n;
-    logic       start   = 1'b0;
-    logic       enable  = 1'b0;
-    source_t    source  = RUN;
-    logic       osc_model;
-    logic       osc_clk;
-    logic [6:0] code;
-    logic       done;
-    logic       error;
+    logic        clk_ref = 1'b0;
+    logic        rst_n;
+    logic        start   = 1'b0;
+    logic        enable  = 1'b0;
+    source_t     source  = RUN;
+    logic        osc_model;
+    logic        osc_clk;
+    logic [15:0] target;
+    logic [6:0]  code;
+    logic        done;
+    logic        error;
 
     simrot_model model (
         .enable (enable),
@@ -49,6 +49,7 @@ module trim_sar_tb;
         .rst_n   (rst_n),
         .start   (start),
         .osc_clk (osc_clk),
+        .target  (target),
         .code    (code),
         .done    (done),
         .error   (error)
@@ -66,6 +67,9 @@ module trim_sar_tb;
 
     string    case_name       = "unnamed";
     outcome_t expected        = TRIM;
+    real      target_hz;
+    real      count_hz;
+    real      limit_hz;
     int       failures        = 0;
     int       unknown_outputs = 0;
     int       done_rises      = 0;
@@ -75,7 +79,7 @@ module trim_sar_tb;
     always @(posedge done) if (done === 1'b1) done_rises++;
 
     function automatic real miss(input int value);
-        real hertz = model.frequency(value) - TARGET_HZ;
+        real hertz = model.frequency(value) - target_hz;
         return (hertz < 0.0) ? -hertz : hertz;
     endfunction
 
@@ -163,19 +167,19 @@ module trim_sar_tb;
                         label, done, error, code));
     endtask
 
-    // A code counts as nearest when it misses 32 kHz by at most one count more
-    // than the model's nearest code. The final step compares two windows that
-    // share an edge, so their quantisation errors together stay under one
-    // count and either code can win when the misses differ by less.
+    // A code counts as nearest when it misses the target by at most one
+    // count more than the model's nearest code. The final step compares two
+    // windows that share an edge, so their quantisation errors together stay
+    // under one count and either code can win when the misses differ by less.
     task automatic check_result(input string label);
         check(!$isunknown(code), $sformatf("%s: code %b unknown at done", label, code));
         if ($isunknown(code)) return;
         case (expected)
             TRIM: begin
                 check(error === 1'b0, $sformatf("%s: error %b at code %0d", label, error, code));
-                check(miss(code) <= miss(nearest) + COUNT_HZ,
-                      $sformatf("%s: code %0d misses 32 kHz by %0.1f Hz, code %0d by %0.1f Hz",
-                                label, code, miss(code), nearest, miss(nearest)));
+                check(miss(code) <= miss(nearest) + count_hz,
+                      $sformatf("%s: code %0d misses %0.3f kHz by %0.1f Hz, code %0d by %0.1f Hz",
+                                label, code, target_hz / 1e3, miss(code), nearest, miss(nearest)));
             end
             TOO_FAST: check(error === 1'b1 && code === 7'd127,
                             $sformatf("%s: code %0d, error %b, expected 127 with error", label, code, error));
@@ -293,6 +297,7 @@ module trim_sar_tb;
 
     initial begin
         string outcome;
+        int    word;
 
         void'($value$plusargs("case=%s", case_name));
         if (!$value$plusargs("expect=%s", outcome)) outcome = "missing";
@@ -300,6 +305,15 @@ module trim_sar_tb;
         else if (outcome == "too_fast") expected = TOO_FAST;
         else if (outcome == "too_slow") expected = TOO_SLOW;
         else check(1'b0, $sformatf("+expect=%s, expected trim, too_fast or too_slow", outcome));
+
+        // One count is f^2 / 32 MHz, 32 Hz at 32.000 kHz and 33.55 Hz at 32.768 kHz.
+        if (!$value$plusargs("target=%d", word) || word <= 0 || word > 16'hffff)
+            $fatal(1, "trim_sar_tb: no +target=WORD from 1 to 65535");
+        target    = word;
+        target_hz = FINE_COUNTS / (REF_HALF_NS * 1e-9 * word);
+        count_hz  = target_hz * FINE_COUNTS / word;
+        limit_hz  = LIMIT_COUNTS * count_hz;
+        $display("target %0d, %0.4f counts, %0.3f kHz", word, word / FINE_COUNTS, target_hz / 1e3);
 
         #1;
         rst_n = 1'b0;
@@ -313,9 +327,9 @@ module trim_sar_tb;
                  model.frequency(0) / 1e3, model.frequency(127) / 1e3, nearest,
                  model.frequency(nearest) / 1e3);
         if (expected == TOO_FAST)
-            check(model.frequency(127) > TARGET_HZ + LIMIT_HZ + COUNT_HZ, "case is not too fast at code 127");
+            check(model.frequency(127) > target_hz + limit_hz + count_hz, "case is not too fast at code 127");
         if (expected == TOO_SLOW)
-            check(model.frequency(0) < TARGET_HZ - LIMIT_HZ - COUNT_HZ, "case is not too slow at code 0");
+            check(model.frequency(0) < target_hz - limit_hz - count_hz, "case is not too slow at code 0");
 
         #1000;
         @(negedge clk_ref);

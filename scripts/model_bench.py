@@ -48,25 +48,36 @@ def run_deck(name, deck, folder, header, netlist):
     return log
 
 
-def run_model(folder, parameters, nominal):
-    """Compiles the Icarus top with the model and the search, runs it and returns its printed values."""
+def run_model(folder, parameters, nominal, target):
+    """Compiles the Icarus top with the model and the search, runs it at one of the TARGETS and returns
+    its printed values."""
     binary = folder / "model_tb.vvp"
     sources = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "simrot_model.sv", ROOT / "rtl" / "trim_sar.sv"]
+    word = model_fit.target_word(model_fit.TARGETS[target])
+    log_file = folder / f"model_tb_{target}.log"
     compile_run = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary)] + [str(s) for s in sources],
                                  capture_output=True, text=True)
     simulate = None
     if compile_run.returncode == 0:
         simulate = subprocess.run(["vvp", "-n", str(binary), f"+model_params={parameters}",
-                                   f"+nominal_code={nominal}"],
+                                   f"+nominal_code={nominal}", f"+target={word}"],
                                   cwd=folder, capture_output=True, text=True, timeout=DECK_TIMEOUT_S)
     log = compile_run.stdout + compile_run.stderr + (simulate.stdout + simulate.stderr if simulate else "")
-    (folder / "model_tb.log").write_text(log)
+    log_file.write_text(log)
     if (compile_run.returncode != 0 or simulate.returncode != 0 or "FATAL" in log.upper()
             or model_fit.simulator_error(log)):
-        raise BenchError(f"model_tb: Icarus failed (see {folder / 'model_tb.log'})")
+        raise BenchError(f"model_tb: Icarus failed (see {log_file})")
     names = ("model_returned_code", "model_done_us", "model_f0_hz", "model_f127_hz",
              "model_f_returned_hz", "model_f_nominal_hz", "model_period_nominal_s")
     return model_fit.read_prints(log, names)
+
+
+def returned_code(model):
+    """The code of one search, checked to be a whole code."""
+    returned = int(model["model_returned_code"])
+    if returned != model["model_returned_code"] or not 0 <= returned < model_fit.CODES:
+        raise BenchError(f"model_tb returned code {model['model_returned_code']}")
+    return returned
 
 
 def shown(path):
@@ -118,16 +129,17 @@ def main():
     parameter_file = folder / "model_params.txt"
     parameter_file.write_text(model_fit.format_parameters(parameters, rref, comments))
 
-    # trim search on the model
-    model = run_model(folder, parameter_file, nominal)
-    returned = int(model["model_returned_code"])
-    if returned != model["model_returned_code"] or not 0 <= returned < model_fit.CODES:
-        raise BenchError(f"model_tb returned code {model['model_returned_code']}")
-    for code, key in ((0, "model_f0_hz"), (127, "model_f127_hz"), (returned, "model_f_returned_hz"),
-                      (nominal, "model_f_nominal_hz")):
+    # trim search on the model at each target
+    model = run_model(folder, parameter_file, nominal, "32k000")
+    model_32k768 = run_model(folder, parameter_file, nominal, "32k768")
+    returned = returned_code(model)
+    returned_32k768 = returned_code(model_32k768)
+    checks = ((model, 0, "model_f0_hz"), (model, 127, "model_f127_hz"), (model, returned, "model_f_returned_hz"),
+              (model, nominal, "model_f_nominal_hz"), (model_32k768, returned_32k768, "model_f_returned_hz"))
+    for values, code, key in checks:
         expected = 1 / model_fit.period(parameters, rref, code)
-        if abs(model[key] / expected - 1) > 1e-6:
-            raise BenchError(f"{key} = {model[key]} from Icarus, the formula gives {expected}")
+        if abs(values[key] / expected - 1) > 1e-6:
+            raise BenchError(f"{key} = {values[key]} from Icarus at code {code}, the formula gives {expected}")
 
     # transistor macro at the nominal code
     run_deck("osc", "benches/osc.sp", folder, header, netlist)
@@ -137,15 +149,22 @@ def main():
 
     # Figures. Every value named model_ comes from the Icarus model; transistor_period_nominal_us
     # is the macro's, and the param_ lines are the block figures that the model reads.
+    target_32k768 = model_fit.TARGETS["32k768"]
     figures = {
         "range_margin_pct": model_fit.range_margin_pct(model["model_f0_hz"], model["model_f127_hz"]),
         "trim_error_pct": model_fit.trim_error_pct(model["model_f_returned_hz"]),
+        "range_margin_32k768_pct": model_fit.range_margin_pct(model["model_f0_hz"], model["model_f127_hz"],
+                                                              target_32k768),
+        "trim_error_32k768_pct": model_fit.trim_error_pct(model_32k768["model_f_returned_hz"], target_32k768),
         "agree_pct": model_fit.agree_pct(model["model_period_nominal_s"], transistor_period),
         "model_returned_code": returned,
         "model_done_us": model["model_done_us"],
+        "model_returned_code_32k768": returned_32k768,
+        "model_done_32k768_us": model_32k768["model_done_us"],
         "model_f0_khz": model["model_f0_hz"] / 1e3,
         "model_f127_khz": model["model_f127_hz"] / 1e3,
         "model_f_returned_khz": model["model_f_returned_hz"] / 1e3,
+        "model_f_returned_32k768_khz": model_32k768["model_f_returned_hz"] / 1e3,
         "model_period_nominal_us": model["model_period_nominal_s"] * 1e6,
         "transistor_period_nominal_us": transistor_period * 1e6,
         "param_ratio": parameters["ratio"],

@@ -4,8 +4,10 @@
 # ============================================================================
 """Draws the datasheet's curves from the run folders that `make curves` leaves.
 
-Usage: plot_curves.py RUNS DOC LABEL, where RUNS holds BENCH/CORNER/spec/BENCH/CORNER
-for each run, DOC receives the PNG files and LABEL names the runs on each plot.
+Usage: plot_curves.py RUNS DOC LABEL [FIGURE ...], where RUNS holds BENCH/CORNER/spec/BENCH/CORNER
+for each run, DOC receives the PNG files and LABEL names the runs on each plot. FIGURE is one of
+temperature, supply, startup and trim, and every figure is drawn when none is named. The trim
+figure needs only the tt runs of the model, temp and temp_nominal benches.
 """
 
 import re
@@ -21,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from simrot.measure import MeasureError, clock_edges, read_wrdata, settled_clock  # noqa: E402
-from simrot.model_fit import TARGET_HZ, nominal_code  # noqa: E402
+from simrot.model_fit import TARGETS, nominal_code  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 TEMPERATURES = ["-40", "-10", "27", "65", "105"]
@@ -156,7 +158,15 @@ def plot_trim(runs, doc, label):
     figure, axis = plt.subplots(figsize=(5.6, 3.6), dpi=100)
     axis.plot(list(model), [f / 1e3 for f in model.values()], label="model", linewidth=1.2)
     axis.plot(list(points), [f / 1e3 for f in points.values()], "o", label="transistors")
-    axis.axhline(TARGET_HZ / 1e3, color="0.5", linestyle="--", linewidth=0.8)
+
+    # each target with the model's nearest code, the lower label under its line
+    targets = sorted(TARGETS.values())
+    for target in targets:
+        nearest = min(model, key=lambda code: abs(model[code] - target))
+        axis.axhline(target / 1e3, color="0.5", linestyle="--", linewidth=0.8)
+        axis.plot([nearest], [model[nearest] / 1e3], "x", color="black", markersize=6)
+        axis.text(127, target / 1e3, f"{target / 1e3:.3f} kHz, nearest code {nearest}", fontsize=7,
+                  ha="right", va="top" if target == targets[0] else "bottom")
     axis.set_xlabel("trim code")
     axis.set_ylabel("frequency (kHz)")
     axis.grid(True, linewidth=0.3)
@@ -167,12 +177,19 @@ def plot_trim(runs, doc, label):
     plt.close(figure)
 
 
+FIGURES = {"temperature": plot_temperature, "supply": plot_supply, "startup": plot_startup, "trim": plot_trim}
+
+
 def main():
+    if len(sys.argv) < 4:
+        sys.exit(__doc__)
     runs, doc, label = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
-    plot_temperature(runs, doc, label)
-    plot_supply(runs, doc, label)
-    plot_startup(runs, doc, label)
-    plot_trim(runs, doc, label)
+    names = sys.argv[4:] or list(FIGURES)
+    unknown = [name for name in names if name not in FIGURES]
+    if unknown:
+        sys.exit(f"plot_curves: no figure {', '.join(unknown)}, expected {', '.join(FIGURES)}")
+    for name in names:
+        FIGURES[name](runs, doc, label)
 
 
 if __name__ == "__main__":

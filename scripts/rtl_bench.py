@@ -13,7 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from simrot.model_fit import simulator_error  # noqa: E402
+from simrot.measure import MeasureError  # noqa: E402
+from simrot.model_fit import TARGETS, simulator_error, target_word  # noqa: E402
 
 CASE_LIST = ROOT / "tests/cases/rtl/cases.txt"
 SOURCES = ["rtl/trim_sar_tb.sv", "rtl/trim_sar.sv", "model/simrot_model.sv"]
@@ -112,24 +113,30 @@ def compile_bench(folder):
     return image
 
 
-def run_case(image, case, folder):
+def run_case(image, case, folder, target="32k000"):
+    """One case at one of the TARGETS: (failures, unknown outputs) and the returned code."""
     parameters = ROOT / case.parameters
     if not parameters.is_file():
         raise BenchError(f"{case.name}: no parameter file {case.parameters}")
+    try:
+        word = target_word(TARGETS[target])
+    except (KeyError, MeasureError):
+        raise BenchError(f"{case.name}: no target {target}") from None
+    name = f"{case.name} at {target}"
     command = ["vvp", "-n", str(image), f"+model_params={parameters}",
-               f"+case={case.name}", f"+expect={case.outcome}"]
+               f"+case={name}", f"+expect={case.outcome}", f"+target={word}"]
     try:
         done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=RUN_SECONDS)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{case.name}: no end within {RUN_SECONDS} s")
+        raise BenchError(f"{name}: no end within {RUN_SECONDS} s")
     log = done.stdout + done.stderr
-    (folder / f"{case.name}.log").write_text(log)
+    (folder / f"{case.name}_{target}.log").write_text(log)
     if done.returncode != 0:
-        raise BenchError(f"{case.name}: vvp exited with {done.returncode}:\n{log}")
+        raise BenchError(f"{name}: vvp exited with {done.returncode}:\n{log}")
     try:
         return parse_result(log), returned_code(done.stdout)
     except BenchError as problem:
-        raise BenchError(f"{case.name}: {problem}:\n{log}")
+        raise BenchError(f"{name}: {problem}:\n{log}")
 
 
 def main():
@@ -140,11 +147,12 @@ def main():
         image = compile_bench(folder)
         results = []
         for case in cases:
-            (failures, unknown), code = run_case(image, case, folder)
-            results.append((failures, unknown))
-            shown = "none" if code is None or code < 0 else str(code)
-            print(f"case {case.name:20s} {case.outcome:9s} code {shown:>4s}   "
-                  f"{failures} failed, {unknown} unknown")
+            for target in TARGETS:
+                (failures, unknown), code = run_case(image, case, folder, target)
+                results.append((failures, unknown))
+                shown = "none" if code is None or code < 0 else str(code)
+                print(f"case {case.name:26s} {target}  {case.outcome:9s} code {shown:>4s}   "
+                      f"{failures} failed, {unknown} unknown")
     except (BenchError, OSError) as problem:
         print(f"rtl_bench: {problem}", file=sys.stderr)
         return 1

@@ -13,6 +13,12 @@ from simrot.measure import MeasureError, crossings, read_columns
 TARGET_HZ = 32e3
 CODES = 128
 
+# Targets of trim_sar, in hertz, named as the figures of the model bench
+TARGETS = {"32k000": 32e3, "32k768": 32768.0}
+REF_HZ = 16e6
+FRACTION_BITS = 4
+TARGET_BITS = 16
+
 # Keys of the parameter file, in the order the bench writes them
 KEYS = ("vdd_v", "ratio", "c_f", "cq_f", "v0_v", "td_rise_s", "td_fall_s", "vos_v", "t_ready_s")
 
@@ -256,6 +262,17 @@ def range_margin_pct(f_code0, f_code127, target=TARGET_HZ):
 def trim_error_pct(frequency, target=TARGET_HZ):
     """|f / target - 1| in percent."""
     return 100 * abs(_frequency(frequency, "the frequency") / target - 1)
+
+
+def target_word(frequency, reference=REF_HZ):
+    """The target port of trim_sar: reference cycles in two periods of the frequency, with
+    FRACTION_BITS fraction bits, rounded to the nearest step."""
+    frequency = _frequency(frequency, "the target frequency")
+    reference = _frequency(reference, "the reference frequency")
+    word = round(2 * reference / frequency * 2 ** FRACTION_BITS)
+    if not 0 < word < 2 ** TARGET_BITS:
+        raise MeasureError(f"{frequency:g} Hz needs a target of {word}, outside {TARGET_BITS} bits")
+    return word
 
 
 def agree_pct(model_period, transistor_period):

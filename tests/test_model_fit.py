@@ -12,7 +12,7 @@ from simrot.model_fit import (CODES, KEYS, agree_pct, capacitances, comparator_p
                               format_parameters, half_period, nominal_code, period, ramp_parameters,
                               range_margin_pct,
                               read_parameters, read_prints, read_table, rref_by_code, simulator_error,
-                              trim_error_pct)
+                              target_word, trim_error_pct)
 
 VDD = 1.2
 
@@ -240,6 +240,13 @@ def test_trim_error_on_both_sides():
     assert trim_error_pct(32.32e3) == pytest.approx(1.0)
 
 
+def test_figures_at_32k768():
+    assert range_margin_pct(36e3, 24e3, 32768) == pytest.approx(100 * (36 / 32.768 - 1))
+    assert range_margin_pct(45e3, 31e3, 32768) == pytest.approx(100 * (1 - 31 / 32.768))
+    assert trim_error_pct(32768 * 1.005, 32768) == pytest.approx(0.5)
+    assert trim_error_pct(32e3, 32768) == pytest.approx(100 * 768 / 32768)
+
+
 def test_agree_is_relative_to_the_transistors():
     assert agree_pct(31.5e-6, 31.0e-6) == pytest.approx(0.5 / 31.0 * 100)
     assert agree_pct(31.0e-6, 31.5e-6) == pytest.approx(0.5 / 31.5 * 100)
@@ -251,6 +258,22 @@ def test_agree_is_relative_to_the_transistors():
 def test_figures_fail_on_missing_values(call):
     with pytest.raises(MeasureError):
         call()
+
+
+# Target of the search
+
+def test_target_words():
+    assert target_word(32e3) == 16000
+    assert target_word(32768) == 15625
+    assert target_word(64e3) == 8000
+    assert target_word(32e3, reference=8e6) == 8000
+    assert target_word(30e3) == 17067
+
+
+@pytest.mark.parametrize("frequency", [0, -32768, math.nan, 7e3])
+def test_target_word_fails_on_bad_or_unreachable_frequencies(frequency):
+    with pytest.raises(MeasureError):
+        target_word(frequency)
 
 
 # Parameter file

@@ -87,6 +87,11 @@ def test_bad_case_list_fails(text):
         read_cases(text)
 
 
+def test_targets_of_the_bench():
+    assert {name: rtl_bench.target_word(hertz) for name, hertz in rtl_bench.TARGETS.items()} == {
+        "32k000": 16000, "32k768": 15625}
+
+
 def test_project_case_list():
     cases = read_cases(rtl_bench.CASE_LIST.read_text())
     assert {case.outcome for case in cases} == set(rtl_bench.OUTCOMES)
@@ -97,6 +102,13 @@ def test_project_case_list():
 # ----------------------------------------------------------------------------
 # A run that crashes
 # ----------------------------------------------------------------------------
+
+def test_unknown_target_fails(tmp_path):
+    image = rtl_bench.compile_bench(tmp_path)
+    case = rtl_bench.Case("tt", "tests/cases/model/tt.txt", "trim")
+    with pytest.raises(BenchError, match="no target"):
+        rtl_bench.run_case(image, case, tmp_path, "32k500")
+
 
 def test_model_fatal_is_an_error(tmp_path):
     broken = tmp_path / "broken.txt"

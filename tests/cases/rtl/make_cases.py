@@ -14,7 +14,8 @@ range on either side.
 The four last_* sets are hand_tt with RREF scaled so that the search keeps
 or drops its last bit (it ends below code 57 or 60) and the code above or
 the code below is nearer to 32 kHz by over two counts. Each of the four
-ways through the final step then has one right answer.
+ways through the final step then has one right answer. The last_*_32k768
+sets do the same for the 32.768 kHz target, whose count has a fraction.
 """
 
 import math
@@ -38,12 +39,16 @@ CORNERS = {
     "hand_ff_hot":  (1.32,  9.0e-12, 0.32e-12, 0.038,  90e-9,   92e-9,   0.002, 1.6e-6, 0.89),
 }
 
-# code where the search ends, counts of that code under the target
+# code where the search ends, counts of that code under the target, target
 DIRECTED = {
-    "last_kept_lower":    (57, 1.5),
-    "last_kept_upper":    (57, 3.7),
-    "last_dropped_lower": (60, 1.5),
-    "last_dropped_upper": (60, 3.7),
+    "last_kept_lower":           (57, 1.5, 32e3),
+    "last_kept_upper":           (57, 3.7, 32e3),
+    "last_dropped_lower":        (60, 1.5, 32e3),
+    "last_dropped_upper":        (60, 3.7, 32e3),
+    "last_kept_lower_32k768":    (57, 1.5, 32768.0),
+    "last_kept_upper_32k768":    (57, 3.7, 32768.0),
+    "last_dropped_lower_32k768": (60, 1.5, 32768.0),
+    "last_dropped_upper_32k768": (60, 3.7, 32768.0),
 }
 
 
@@ -72,13 +77,13 @@ def period(values, rref):
     return rref * ramp_seconds_per_ohm(values) + values[4] + values[5]
 
 
-def scale_for(values, code, below):
-    """RREF scale that puts `code` the given counts under the target."""
-    seconds = (1000 - below) / COUNTS_PER_SECOND - values[4] - values[5]
+def scale_for(values, code, below, target):
+    """RREF scale that puts `code` the given counts under the target frequency's count."""
+    seconds = (COUNTS_PER_SECOND / target - below) / COUNTS_PER_SECOND - values[4] - values[5]
     return seconds / (rref_table(values[8])[code] * ramp_seconds_per_ohm(values))
 
 
-def write(name, values, rref_scale):
+def write(name, values, rref_scale, target=32e3):
     vdd, c, cq, v0, td_rise, td_fall, vos, ready, scale = values
     table = rref_table(scale * rref_scale)
     lines = [
@@ -97,7 +102,7 @@ def write(name, values, rref_scale):
     (HERE / f"{name}.txt").write_text("\n".join(lines) + "\n")
 
     hertz = [1 / period(values, value) for value in table]
-    nearest = min(range(128), key=lambda code: abs(hertz[code] - 32e3))
+    nearest = min(range(128), key=lambda code: abs(hertz[code] - target))
     around = range(max(nearest - 1, 0), min(nearest + 2, 128))
     print(f"{name}: {hertz[0] / 1e3:.2f} to {hertz[127] / 1e3:.2f} kHz, nearest code {nearest}, "
           f"counts " + ", ".join(f"{COUNTS_PER_SECOND / hertz[code]:.2f}" for code in around))
@@ -107,5 +112,5 @@ for name, values in CORNERS.items():
     write(name, values, 1.0)
 write("rref_half", CORNERS["hand_tt"], 0.5)
 write("rref_double", CORNERS["hand_tt"], 2.0)
-for name, (code, below) in DIRECTED.items():
-    write(name, CORNERS["hand_tt"], scale_for(CORNERS["hand_tt"], code, below))
+for name, (code, below, target) in DIRECTED.items():
+    write(name, CORNERS["hand_tt"], scale_for(CORNERS["hand_tt"], code, below, target), target)
