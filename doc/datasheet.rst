@@ -148,6 +148,11 @@ rst_n, and start and osc_clk each pass a two-stage synchroniser on clk_ref.
    * - osc_clk
      - input
      - CLK of the macro
+   * - target[15:0]
+     - input
+     - clk_ref cycles in two CLK periods of the wanted frequency, unsigned
+       with four fraction bits (section 5). Must be held from the rise of
+       start until done.
    * - code[6:0]
      - output
      - Trim code to T6 to T0. It carries the trial code during a search
@@ -158,8 +163,8 @@ rst_n, and start and osc_clk each pass a two-stage synchroniser on clk_ref.
    * - error
      - output
      - High when the search ended at a time-out, or at code 0 or 127 more
-       than 5 counts (0.5 %) from the target. Cleared by the next start or
-       by rst_n.
+       than 5 counts from the target (0.50 % at 32.000 kHz, 0.51 % at
+       32.768 kHz). Cleared by the next start or by rst_n.
 
 Its parameters are listed below.
 
@@ -170,9 +175,9 @@ Its parameters are listed below.
    * - Parameter
      - Default
      - Meaning
-   * - TARGET_COUNT
-     - 1000
-     - clk_ref cycles in two periods of 32 kHz
+   * - FRACTION_BITS
+     - 4
+     - fraction bits of target, whose width is COUNT_BITS + FRACTION_BITS
    * - COUNT_BITS
      - 12
      - width of the window counter, whose top (4095 cycles) is the
@@ -355,10 +360,12 @@ corner (temp bench).
 4 Area
 ======
 
-Every block is drawn as a leaf cell by its own script under layout/
-(``make layout``). The cells are not yet placed together, so the area of
-the whole macro is not known. The size of each cell and the area that LVS
-gives for it are listed below.
+The macro simrot_osc is 384.5 um by 228.8 um, 87984 um2 (LVS of the whole
+macro). Its six blocks are drawn as leaf cells by their own scripts under
+layout/ and placed and wired by layout/simrot_osc.py (``make layout``).
+VDD and VSS run as two TopMetal2 rings, VDD inside, with a strap into
+every block. The size of each cell and the area that LVS gives for it are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -388,8 +395,44 @@ gives for it are listed below.
      -
      - 58151
 
+The pins lie at the macro's edges, as listed below with the origin at
+its lower left corner. ``make lef`` writes the abstract
+build/lef/simrot_osc.lef with Magic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer and width
+     - Edge
+     - Position
+   * - T4, T5, T6
+     - Metal4, 0.3 um
+     - bottom
+     - x = 85.45, 86.15, 86.85 um
+   * - T0, T1, T2, T3
+     - Metal5, 0.26 um
+     - bottom
+     - x = 187.30, 197.53, 207.75, 217.99 um
+   * - VDD
+     - TopMetal1, 1.64 um
+     - top
+     - x = 33.00 um
+   * - VSS
+     - TopMetal2 ring, 3 um
+     - top
+     - x = 0 to 153.09 um
+   * - EN
+     - TopMetal1, 1.64 um
+     - top
+     - x = 265.79 um
+   * - CLK
+     - Metal5, 0.26 um
+     - top
+     - x = 273.29 um
+
 The integrator and the comparator are placed side by side in the drawn
-core, 210.3 um by 76.9 um (build/gds/core.gds). The routed trim_sar holds
+core, 210.3 um by 76.9 um (build/gds/core.gds), as they are in the macro. The routed trim_sar holds
 12392 um2 of standard cells in a core of 33530 um2 (37 % utilisation), in
 the flow's own report of the same run.
 

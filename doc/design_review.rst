@@ -29,7 +29,7 @@ that printed them, in the form BENCH at CORNER.
        ss, -40 C, 1.08 V, so the plate of CA lags VC and the period grows.
      - serious
      - VC-side switches of a 16 um pMOS in 8 um fingers and a stacked
-       2 x 6 um nMOS. The 2 mV target is not met at ss_cold (section 5),
+       2 x 6 um nMOS. The 2 mV target is not met at ss_cold (section 6),
        because a wider pMOS takes more charge from the floating plate (D2).
      - osc prints plate_lag_mv, the largest VC to plate difference on the
        ramp (see section 2).
@@ -164,7 +164,7 @@ their state are listed below, with the run that covers each.
        has no settle period, the nonoverlap bench is one block, the
        resistor segments are serpentines and the benches' pin drivers are
        sources. With every block drawn the last two runs took 172.0 and
-       182.9 CPU-minutes (section 5), so the budget is missed again and
+       182.9 CPU-minutes (section 6), so the budget is missed again and
        ci_cpu_time is open; before the blocks were drawn the benches took
        125.9 on this machine and 246.5 on the machine of an earlier run.
      - The CPU time that .ci/run prints.
@@ -378,7 +378,7 @@ listed below with their state.
        ramp hold adds devices, a phase generator with four devices fewer
        in each phase, and the layout fault on the LVS of the divider
        alone.
-     - The CPU time that .ci/run prints (section 5, D4): 172.0 and
+     - The CPU time that .ci/run prints (section 6, D4): 172.0 and
        182.9 CPU-minutes in two runs of the same cells, so the item
        ci_cpu_time stays open.
    * - H1
@@ -422,9 +422,10 @@ listed below with their state.
      - Half a trim step and one count take 0.42 % of the 0.5 % at the slow
        corner's trimmed code, and a 32.768 kHz target rounds by 0.045 %.
      - minor
-     - The 32.768 kHz target belongs to the trim target input of the
-       plan's modes, which is not built yet.
-     - Row model_trim at every corner for 32 kHz.
+     - trim_sar takes its target as an input with four fraction bits, in
+       which 32.768 kHz is exactly 976.5625 counts (target 15625).
+     - Rows model_trim, model_trim_32k768 and model_range_32k768 at every
+       corner, and rtl_bench, which runs every case at both targets.
    * - H6
      - The plan's reset text and ports had drifted from the circuit.
      - minor
@@ -448,7 +449,72 @@ listed below with their state.
      - Row temp_drift at every corner (0.75, 0.76 and 1.39 % at tt,
        ss_cold and ff_hot).
 
-5 Figures of the review
+5 Cases of the drawn macro
+==========================
+
+The assembled top cell, its routes and its configuration were read
+against the plan's section on the whole macro and against the extracted
+netlists of the macro and of its blocks. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The schematic's wire estimates were below the drawn routes for ENI
+       (15 against 38.7 fF) and IBN (10 against 14.3 fF), and VZ, READY,
+       RST and the twelve switch nets had none.
+     - minor
+     - simrot_osc.sp takes the extracted figure, rounded up, for each of
+       them (design notes, section 1.12).
+     - Rows macro_typical and macro_corners on the flat extraction.
+   * - M2
+     - A via stack on a block's spine beside the block's own via, or on
+       the wrong track, shorts two of its nets (the comparator's VDD stack
+       first sat on its VC track).
+     - serious
+     - Each stack sits on the block's own Via2 of its net.
+     - DRC and LVS of simrot_osc, and the planted fault
+       simrot_osc_ramp_gates_swapped.
+   * - M3
+     - VREF and IBN cross the macro beside switching nets.
+     - minor
+     - VREF rises on TopMetal2 straight to the plate above the comparator
+       and IBN runs under the phase generator, away from the switch
+       levels. The routes add 0.09 fF (VREF) and 0.35 fF (IBN) of
+       coupling to switching nets, beside 0.25 and 1.47 fF inside the
+       blocks.
+     - Extraction in the design notes, section 1.12.
+   * - M4
+     - The two rotation-switch nets of a phase must reach their switches
+       together.
+     - minor
+     - Both rotation switches of a phase hang on the one net P1S or P2S,
+       so their lengths are equal by construction.
+     - Rows device_voltage and junction_forward.
+   * - M5
+     - LVS refuses the ideal wire estimates of the macro's schematic.
+     - minor
+     - ``make layout`` writes the same netlist without them for LVS.
+     - LVS of simrot_osc.
+   * - M6
+     - Only the osc bench runs on the flat extraction. The temperature,
+       supply, start-up and trim rows still rest on estimated wires
+       between the extracted blocks.
+     - minor
+     - The estimates are at or above the extraction. The flat macro and
+       the macro with estimates agree within 0.05 % at each corner
+       (design notes, section 1.12). Moving every bench to the flat
+       macro would add about 45 CPU-minutes to CI, which is already over
+       its budget.
+     - Rows macro_typical and macro_corners.
+
+6 Figures of the review
 =======================
 
 The review's own figures are printed by the benches and carry no row of

@@ -35,7 +35,7 @@ The blocks are listed in the next table. Each is one SPICE subcircuit in circuit
 | chopped_comparator | transmission-gate chopper, nMOS pair with pMOS mirror load, common-source second stage |
 | beta_bias | 117 nA reference with rppd resistor, start-up, READY flag that follows the settled current and holds through a supply ramp |
 | nonoverlap_gen | RUN latch on EN, request latch blanked after each chopper closes until the comparator has settled, ordered non-overlapping phases, CLK buffer |
-| trim_sar (rtl/) | successive-approximation trim against a 16 MHz tester clock, with an error output for a part outside the trim range or a stopped clock |
+| trim_sar (rtl/) | successive-approximation trim against a 16 MHz tester clock to a target given at its input (32.000 or 32.768 kHz), with an error output for a part outside the trim range or a stopped clock |
 
 ## 2 Pins
 
@@ -85,7 +85,7 @@ The figures below come from the whole sign-off run (`signoff run signoff/simrot.
 | flow_setup, flow_hold, worst slack at the slow and fast corners, 5 % derate | 0 ns | setup 7.465 ns, hold 0.068 ns, met | | flow |
 | flow_route, routing and antenna violations | 0 | 0, met | | flow |
 
-The drawn blocks have two configurations of their own, which in the same run ended SIGNOFF PASS: signoff/simrot_core.toml for the integrator and the comparator (comparator_delay on the extracted comparator) and signoff/simrot_blocks.toml for the other four blocks (the divider's ratio, RREF's steps and range over all 128 codes, the bias start-up and the phase generator's gaps, each on the extracted block alone), with zero DRC errors, an LVS match on every cell and each planted layout fault caught. The cell areas that LVS gives are listed below; the blocks are not yet placed together, so the macro's own area is not known.
+The drawn blocks have two configurations of their own, which in the same run ended SIGNOFF PASS: signoff/simrot_core.toml for the integrator and the comparator (comparator_delay on the extracted comparator) and signoff/simrot_blocks.toml for the other four blocks (the divider's ratio, RREF's steps and range over all 128 codes, the bias start-up and the phase generator's gaps, each on the extracted block alone), with zero DRC errors, an LVS match on every cell and each planted layout fault caught. The cell areas that LVS gives are listed below.
 
 | Cell | Size | Area |
 |---|---|---|
@@ -97,7 +97,18 @@ The drawn blocks have two configurations of their own, which in the same run end
 | nonoverlap_gen | 59.3 um x 60.4 um | 3587 um2 |
 | Sum | | 58151 um2 |
 
-The project's own script layout/kit_rules.py measures two of the kit's rules on every drawn cell: every N+ area outside an NWell lies within 20 um of a substrate tie (LU.b), and no wide-metal space is violated. The whole of CI took 172.0 CPU-minutes and 30 minutes on 8 cores in the clean-clone run of commit 0281455, and 182.9 CPU-minutes and 31 minutes in the run of commit 6b7ed37, whose cells are the same to the shape, with nothing else running in either; the second is over the 180 CPU-minutes allowed, so ci_cpu_time stands in signoff/pending; the benches of the first drawn core took about twice as long on the machine of an earlier run as on this one (design notes, section 1.5). The design review's own figures are in the design review, section 5, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
+The six cells are placed and wired into the top cell simrot_osc by layout/simrot_osc.py (`make layout`), with VDD and VSS as two TopMetal2 rings and every pin at the edge. signoff/simrot_macro.toml extracts the whole macro flat, wiring included, and runs the osc bench on it at the three corners (rows macro_typical and macro_corners), with DRC, LVS, the check of its LEF abstract (build/lef/simrot_osc.lef, written by Magic with `make lef`) and a planted layout fault (two switch nets swapped at the phase generator, caught by LVS). The macro is 384.5 um by 228.8 um, 87984 um2. Its pins, with the origin at the lower left corner, are listed below.
+
+| Pin | Layer | Edge | Position |
+|---|---|---|---|
+| T4, T5, T6 | Metal4, 0.3 um | bottom | x = 85.45, 86.15, 86.85 um |
+| T0, T1, T2, T3 | Metal5, 0.26 um | bottom | x = 187.30, 197.53, 207.75, 217.99 um |
+| VDD | TopMetal1, 1.64 um | top | x = 33.00 um |
+| VSS | TopMetal2 ring, 3 um | top | x = 0 to 153.09 um |
+| EN | TopMetal1, 1.64 um | top | x = 265.79 um |
+| CLK | Metal5, 0.26 um | top | x = 273.29 um |
+
+The project's own script layout/kit_rules.py measures two of the kit's rules on every drawn cell: every N+ area outside an NWell lies within 20 um of a substrate tie (LU.b), and no wide-metal space is violated. The whole of CI took 172.0 CPU-minutes and 30 minutes on 8 cores in the clean-clone run of commit 0281455, and 182.9 CPU-minutes and 31 minutes in the run of commit 6b7ed37, whose cells are the same to the shape, with nothing else running in either; the second is over the 180 CPU-minutes allowed, so ci_cpu_time stands in signoff/pending; the benches of the first drawn core took about twice as long on the machine of an earlier run as on this one (design notes, section 1.5). The design review's own figures are in the design review, section 6, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
 
 The drawn core is shown below (doc/core_layout.png, made by `make layout-plot` from build/gds/core.gds): the eight MIM units of CA and CB with the switch rows between them on the left, the comparator on the right. The other four blocks follow at one scale (doc/blocks_layout.png, the same target): divider_ref, rref_trim, beta_bias and nonoverlap_gen.
 
@@ -105,20 +116,24 @@ The drawn core is shown below (doc/core_layout.png, made by `make layout-plot` f
 
 ![drawn blocks](doc/blocks_layout.png)
 
+The whole macro is shown below (doc/macro_layout.png, the same target, from build/gds/simrot_osc.gds): RREF along the bottom, the integrator above it on the left with the comparator at its right edge, the divider above the integrator, then the phase generator and the bias on the right, inside the two supply rings.
+
+![drawn macro](doc/macro_layout.png)
+
 The waveforms of the osc bench at tt are plotted below (doc/osc_tt.png, made by `make plot` with scripts/plot_osc.py from an osc run at tt of commit fd25dc2, every block extracted, 31.74 kHz). VC rests on the reset level until RST releases, then ramps to VREF in each half-cycle. At each trip the flip switches pull the plate that goes to VSS down and the other plate up to VC together, so neither plate leaves the range from VSS to about VREF, and CLK is high in P2. The run ends at the second rising edge of CLK.
 
 ![osc bench at tt](doc/osc_tt.png)
 
 ## 4 Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, installed on the project's machines), ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python module and the kit's PCells, Icarus Verilog 13 with ngspice's d_cosim library, the OpenROAD flow scripts at $FLOW_HOME with the ihp-sg13g2 platform, GNU make and Python 3 with NumPy, klayout and pytest. `.ci/run` installs the Python packages and make where they are missing, and prints the CPU time of the whole run. The datasheet's curves (`make curves`, outside CI) also need matplotlib.
+The project needs these tools on the PATH: `signoff` (the sign-off command, installed on the project's machines), Magic with the kit's technology, ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python module and the kit's PCells, Icarus Verilog 13 with ngspice's d_cosim library, the OpenROAD flow scripts at $FLOW_HOME with the ihp-sg13g2 platform, GNU make and Python 3 with NumPy, klayout and pytest. `.ci/run` installs the Python packages and make where they are missing, and prints the CPU time of the whole run. The datasheet's curves (`make curves`, outside CI) also need matplotlib.
 
 Two commands do everything on a fresh machine:
 
     make sim      # the oscillator at the typical corner: frequency, duty cycle, supply current
     make check    # the layouts, the tests, the kit rules, then signoff run on each configuration in signoff/
 
-`signoff run` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints. While designing, one bench runs at one corner with `make bench BENCH=osc CORNER=tt`. `make layout` draws every block into build/gds/ (never committed), `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature, and `make crossings-comparator` the comparator at every crossing of process, passives, supply and temperature, both outside CI.
+`signoff run` prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints. While designing, one bench runs at one corner with `make bench BENCH=osc CORNER=tt`. `make layout` draws every block and the whole macro into build/gds/ (never committed), `make lef` writes the macro's LEF abstract into build/lef/ with Magic, `make crossings` runs each block's shortest bench at the crossings of process, supply and temperature, and `make crossings-comparator` the comparator at every crossing of process, passives, supply and temperature, both outside CI.
 
 ## 5 Files
 
@@ -131,9 +146,9 @@ Two commands do everything on a fresh machine:
 | model/ | the real-number model of the oscillator, its testbench with trim_sar, and a transfer printer for the curves |
 | flow/ | the script, configuration and SDC that take trim_sar through the OpenROAD flow |
 | curves/ | configuration and deck of the runs behind the datasheet's curves, outside CI |
-| layout/ | one klayout.db script for each drawn cell (core.py draws the integrator and the comparator), and kit_rules.py, which measures LU.b and the wide-metal space |
+| layout/ | one klayout.db script for each drawn cell (core.py draws the integrator and the comparator), simrot_osc.py, which places and wires them into the macro, the Magic script of the macro's LEF, and kit_rules.py, which measures LU.b and the wide-metal space |
 | scripts/ | generators of the two regular netlists, rref_trim.sp and divider_ref.sp, the model and rtl benches, and the plot scripts |
-| signoff/ | sign-off configurations of the macro (simrot), of the drawn core (simrot_core) and of the other drawn blocks (simrot_blocks), the locked limits and the open items |
+| signoff/ | sign-off configurations of the macro (simrot), of the drawn core (simrot_core), of the other drawn blocks (simrot_blocks) and of the whole drawn macro (simrot_macro), the locked limits and the open items |
 | crossings/ | configuration of the crossings run, outside sign-off |
 | tests/ | tests of the measurement code, the model, the benches' readers and the kit rule script, with their cases, and the planted faults |
 | doc/ | datasheet, design review, design notes and the plots |
