@@ -216,10 +216,17 @@ from its layout and estimated wires between the blocks.
      - Source, bench
    * - Frequency at the nominal code 58 (kHz)
      - 26.05
-     - 31.74
+     - 31.75
      - 39.01
      - 31.04 to 32.96 at tt, 20 to 45
      - extracted, osc
+   * - Frequency at the nominal code 58, whole macro extracted with
+       its routes (kHz)
+     - 26.06
+     - 31.76
+     - 39.02
+     - 31.04 to 32.96 at tt, 20 to 45
+     - extracted macro, osc of simrot_macro
    * - Frequency at code 0, 27 C (kHz)
      - 37.61
      - 45.92
@@ -245,15 +252,15 @@ from its layout and estimated wires between the blocks.
      - 45 to 55
      - extracted, osc
    * - Duty cycle over 16 mismatch samples (%)
-     - 48.58 to 50.55 over the three corners
+     - 48.57 to 50.55 over the three corners
      -
      -
      - 45 to 55
      - extracted, osc
    * - Supply current, running (uA)
-     - 1.540
-     - 1.943
-     - 2.999
+     - 1.545
+     - 1.949
+     - 3.008
      - 4 at tt (2, stretch)
      - extracted, osc
    * - Frequency change over -40 to 105 C, codes 0 and 127 (%)
@@ -263,7 +270,7 @@ from its layout and estimated wires between the blocks.
      - 2
      - extracted, temp
    * - Frequency change over 1.08 to 1.32 V, codes 0 and 127 (%)
-     - 0.15
+     - 0.16
      - 0.10
      - 0.15
      - 0.5
@@ -275,9 +282,9 @@ from its layout and estimated wires between the blocks.
      - 40
      - extracted, startup
    * - First half-period against the settled one (%)
-     - -0.58
+     - -0.57
      - -0.29
-     - -0.07
+     - -0.06
      - 1
      - extracted, startup
    * - Shortest CLK high pulse when EN falls about the first trip (us)
@@ -312,16 +319,16 @@ from its layout and estimated wires between the blocks.
      - extracted, leak
    * - Largest voltage across two terminals of a MOSFET of the
        integrator or the chopper, nominal, and worst of 16 samples (V)
-     - 1.124, 1.130
-     - 1.234, 1.237
-     - 1.350, 1.352
+     - 1.106, 1.109
+     - 1.222, 1.224
+     - 1.341, 1.341
      - 1.5 (kit's lv MOS)
      - extracted, osc
    * - Largest junction forward bias there, nominal, and worst of 16
        samples (mV)
-     - 186, 189
-     - 152, 157
-     - 98, 101
+     - 182, 185
+     - 148, 152
+     - 92, 95
      - 300
      - extracted, osc
    * - Margin of 32 kHz inside the trim range (%)
@@ -337,22 +344,37 @@ from its layout and estimated wires between the blocks.
      - 0.5
      - model, model
    * - Model period against the transistors at code 58 (%)
-     - 0.098
-     - 0.019
-     - 0.072
+     - 0.092
+     - 0.012
+     - 0.063
      - 1
      - model against extracted, model
+   * - Margin of 32.768 kHz inside the trim range (%)
+     - 13.59
+     - 28.86
+     - 12.82
+     - 5 (project row)
+     - model, model
+   * - Model frequency error at the code returned for 32.768 kHz (%)
+     - 0.288
+     - 0.032
+     - 0.029
+     - 0.5 (project row)
+     - model, model
 
 3.2 Source of the figures
 -------------------------
 
 All figures of section 3.1 come from one run: the whole sign-off
 (``signoff run signoff/simrot.toml``) that ``.ci/run`` made on a clean clone
-of commit 0281455. It ended SIGNOFF OPEN with every row met but the leakage
+of commit ec5cab9. It ended SIGNOFF OPEN with every row met but the leakage
 on VC, which is the plan's budget and not one of the specification's
 limits, and stands in signoff/pending. Nothing is signed off. "extracted"
 means the macro with all six blocks extracted from their layouts and
-estimated wires between them, and "model" the real-number model with the
+estimated wires between them, "extracted macro" the whole drawn macro
+extracted flat with its routes (``signoff run signoff/simrot_macro.toml``
+in the same CI run, which ended SIGNOFF PASS), and "model" the
+real-number model with the
 parameters that the model bench measured at that corner. Frequencies at
 codes 0 and 127 are taken at 27 C with the process and supply of each
 corner (temp bench).
@@ -432,69 +454,117 @@ build/lef/simrot_osc.lef with Magic.
      - x = 273.29 um
 
 The integrator and the comparator are placed side by side in the drawn
-core, 210.3 um by 76.9 um (build/gds/core.gds), as they are in the macro. The routed trim_sar holds
-12392 um2 of standard cells in a core of 33530 um2 (37 % utilisation), in
-the flow's own report of the same run.
+core, 210.3 um by 76.9 um (build/gds/core.gds), as they are in the macro.
+The routed trim_sar holds 18743 um2 of standard cells at 35 %
+utilisation, in the flow's own report of the same run.
 
 5 Trim procedure
 ================
 
 The macro is trimmed once, at the typical supply and room temperature,
-with trim_sar clocked by the 16 MHz tester clock. The procedure is:
+with trim_sar clocked by the 16 MHz tester clock, to 32.000 kHz or to
+32.768 kHz. The input target gives the number of clk_ref cycles in two
+periods of the wanted frequency, unsigned with four fraction bits, so
+target = 32 f(clk_ref) / f(CLK). Both values below are exact, so the
+target adds no error.
 
-1. Enable the macro, apply the tester clock, and release rst_n.
-2. Raise start and hold it high. trim_sar drives code onto T6 to T0.
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - clk_ref cycles in two periods
+     - target
+   * - 32.000 kHz
+     - 1000
+     - 16000 (0x3E80)
+   * - 32.768 kHz
+     - 976.5625
+     - 15625 (0x3D09)
+
+The procedure is:
+
+1. Enable the macro, apply the tester clock, set target, and release
+   rst_n.
+2. Raise start and hold it high. target must not change until done has
+   risen. trim_sar drives code onto T6 to T0.
 3. trim_sar waits for a rising edge of CLK, then counts clk_ref cycles
-   over two CLK periods (1000 at 32 kHz) for each trial code. It keeps a
-   bit while the count stays under 1000, which means the oscillator is
-   still too fast, from bit 6 down to bit 0.
+   over two CLK periods for each trial code. It keeps a bit while the
+   count stays under the target, which means the oscillator is still too
+   fast, from bit 6 down to bit 0.
 4. It then measures the neighbouring code and keeps whichever of the two
-   lies nearer 1000 counts.
+   lies nearer the target.
 5. done rises. Read code and error, then lower start. The code is stored
    by the microcontroller and applied to T6 to T0 at every power-up.
 
 Each trial takes two CLK periods, and the code changes on the CLK edge
 that ends a window, so no settle period is needed. Eight windows and the
-first alignment take about 0.5 ms, as listed below.
+first alignment take about 0.5 ms at either target, and the search for
+32.768 kHz ends 1 to 4 % sooner because its windows are shorter. The
+results are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 14 18 34
+   :widths: 26 12 12 8 16 26
 
    * - Run
      - Corner
+     - Target
      - Code
      - Frequency (kHz)
      - done
    * - model with trim_sar
      - ss_cold
+     - 32.000 kHz
      - 22
-     - 32.096
-     - 546.2 us after enable and start
+     - 32.034
+     - 543.7 us after enable and start
+   * - model with trim_sar
+     - ss_cold
+     - 32.768 kHz
+     - 18
+     - 32.862
+     - 539.0 us after enable and start
    * - model with trim_sar
      - tt
-     - 57
-     - 31.958
-     - 516.7 us after enable and start
+     - 32.000 kHz
+     - 56
+     - 32.081
+     - 515.0 us after enable and start
+   * - model with trim_sar
+     - tt
+     - 32.768 kHz
+     - 52
+     - 32.778
+     - 506.3 us after enable and start
    * - model with trim_sar
      - ff_hot
-     - 102
-     - 31.953
-     - 511.4 us after enable and start
+     - 32.000 kHz
+     - 99
+     - 32.040
+     - 513.5 us after enable and start
+   * - model with trim_sar
+     - ff_hot
+     - 32.768 kHz
+     - 94
+     - 32.759
+     - 493.8 us after enable and start
    * - macro (extracted) with trim_sar
      - tt
-     - 57
-     - 31.957
-     - 514.3 us after enable, start at 20 us
+     - 32.000 kHz
+     - 56
+     - 32.081
+     - 544.0 us after enable, start at 20 us
 
 These come from the model and trim benches of the run named in section
-3.2.
+3.2. The trim bench on the transistor macro runs the 32.000 kHz target
+only, the one that the specification sets.
 
 error is set, with done, when no CLK edge arrives within 4095 reference
 cycles (256 us) or a window reaches 4095 counts, so a stopped or very slow
 oscillator never hangs the tester. It is also set when the search ends at
-code 0 or 127 and the count there is more than 5 from 1000, which means
-that the part lies outside the trim range.
+code 0 or 127 and the count there is more than 5 from the target
+(0.50 % at 32.000 kHz, 0.51 % at 32.768 kHz), which means that the part
+lies outside the trim range.
 
 6 Start-up and stopping
 =======================
@@ -522,8 +592,9 @@ CLK is therefore never shorter than a half-cycle, and it rests low.
 
 The curves below were drawn by scripts/plot_curves.py (``make curves``,
 outside CI) from runs of the sign-off benches under
-curves/simrot_curves.toml, with the integrator and the comparator
-extracted from their layout; each names its run in its lower left corner.
+curves/simrot_curves.toml, with every block extracted from its layout
+and estimated wires between the blocks. Each names its run in its lower
+left corner.
 
 7.1 Frequency against temperature
 ---------------------------------
@@ -557,7 +628,8 @@ step on a settled supply and after a 10 us supply ramp with EN high
 
 The next figure shows the frequency against the trim code at tt from the
 model with the parameters of the model bench, and the transistor figures
-at codes 0, 58 and 127 at 27 C.
+at codes 0, 58 and 127 at 27 C. Dashed lines mark the two targets,
+32.000 and 32.768 kHz, each with the model's nearest code.
 
 .. image:: trim_transfer.png
 
@@ -574,3 +646,10 @@ scale, from left to right divider_ref, rref_trim, beta_bias and
 nonoverlap_gen, from their GDS files by the same script.
 
 .. image:: blocks_layout.png
+
+The whole macro is shown last, from build/gds/simrot_osc.gds by the same
+script: RREF along the bottom, the integrator above it with the
+comparator at its right edge, the divider above the integrator, then the
+phase generator and the bias, inside the two supply rings.
+
+.. image:: macro_layout.png

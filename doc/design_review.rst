@@ -163,10 +163,11 @@ their state are listed below, with the run that covers each.
      - Runs end at the edge that closes their measurement, the trim search
        has no settle period, the nonoverlap bench is one block, the
        resistor segments are serpentines and the benches' pin drivers are
-       sources. With every block drawn the last two runs took 172.0 and
-       182.9 CPU-minutes (section 6), so the budget is missed again and
-       ci_cpu_time is open; before the blocks were drawn the benches took
-       125.9 on this machine and 246.5 on the machine of an earlier run.
+       sources. With every block drawn two runs took 172.0 and 182.9
+       CPU-minutes, and with the whole macro drawn 197.9 (section 6), so
+       the budget is missed again and ci_cpu_time is open; before the
+       blocks were drawn the benches took 125.9 on one machine and 246.5
+       on the machine of an earlier run.
      - The CPU time that .ci/run prints.
    * - D5
      - The osc bench at ss_cold stopped with a 100 ns largest step.
@@ -379,8 +380,8 @@ listed below with their state.
        in each phase, and the layout fault on the LVS of the divider
        alone.
      - The CPU time that .ci/run prints (section 6, D4): 172.0 and
-       182.9 CPU-minutes in two runs of the same cells, so the item
-       ci_cpu_time stays open.
+       182.9 CPU-minutes in two runs of the same cells, and 197.9 with
+       the whole macro drawn, so the item ci_cpu_time stays open.
    * - H1
      - The plan put code 0 at 29.9 % below nominal at ss_cold, which would
        miss the 30 % range row.
@@ -519,7 +520,7 @@ netlists of the macro and of its blocks. The cases are listed below.
 
 The review's own figures are printed by the benches and carry no row of
 their own, except where a row is named. They come from the whole sign-off
-run of CI on a clean clone (commit 0281455, every block extracted), unless
+run of CI on a clean clone (commit ec5cab9, every block extracted), unless
 another run is named.
 
 .. list-table::
@@ -541,7 +542,7 @@ another run is named.
      - osc at tt, osc at ff_hot
    * - R2
      - Lowest plate voltage during a flip (plate_min_mv), limit -200 mV
-     - -10.3 mV
+     - -7.3 mV
      - osc at ss_cold
    * - R3, E5
      - Comparator delay on the real ramp, extracted (row comparator_delay)
@@ -555,7 +556,7 @@ another run is named.
      - Shortest CLK high pulse of the macro with EN falling at nine offsets
        from 40 ns before to 5 us after the first trip (row no_runt); every
        case stopped
-     - 15764 ns, 19194 ns, 12829 ns
+     - 15762 ns, 19193 ns, 12827 ns
      - startup at tt, ss_cold and ff_hot
    * - C2, G1
      - Lead of the ramp gates over the flip switches (row
@@ -570,20 +571,21 @@ another run is named.
    * - D1
      - Shortest CLK pulse over every code and temperature (row
        clk_pulse_temp)
-     - 10871 ns, 13248 ns, 8716 ns
+     - 10871 ns, 13247 ns, 8715 ns
      - temp at tt, ss_cold and ff_hot
    * - D3
      - First half-period against the settled one, EN step and supply ramp
        (row first_half)
-     - -0.29 %, -0.58 %, -0.07 %
+     - -0.29 %, -0.57 %, -0.06 %
      - startup at tt, ss_cold and ff_hot
    * - D4
      - CPU time of the whole of CI
-     - 172.0 and 182.9 minutes (30 and 31 minutes on 8 cores) alone on
-       the machine, with every block drawn and the configuration of the
-       drawn blocks, the second over the 180 allowed; 125.9 minutes
-       before the blocks were drawn;
+     - 197.9 minutes (33 minutes on 8 cores) alone on the machine, with
+       the whole macro drawn and its configuration, over the 180 allowed;
+       172.0 and 182.9 minutes with every block drawn, in two runs of
+       commits that were not kept, whose cells are those of 8db214a;
+       125.9 minutes before the blocks were drawn;
        246.5 and 239.8 minutes (36 minutes) for the benches of the first
        drawn core on the machine of the earlier runs, 314.2 for a9e44f0
-     - .ci/run on clean clones of commits 0281455, 6b7ed37, f6fd8ba,
+     - .ci/run on clean clones of commits ec5cab9, f6fd8ba,
        70cf488, ae57326 and a9e44f0

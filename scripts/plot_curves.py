@@ -75,7 +75,7 @@ def plot_temperature(runs, doc, label):
     axes[0].set_ylabel("frequency change from 27 C (%)")
     axes[0].legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    caption(figure, label + ", temp and temp_nominal benches, extracted core")
+    caption(figure, label + ", temp and temp_nominal benches, every block extracted")
     figure.savefig(doc / "freq_temperature.png")
     plt.close(figure)
 
@@ -98,7 +98,7 @@ def plot_supply(runs, doc, label):
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    caption(figure, label + ", supply bench, extracted core")
+    caption(figure, label + ", supply bench, every block extracted")
     figure.savefig(doc / "freq_supply.png")
     plt.close(figure)
 
@@ -124,7 +124,7 @@ def plot_startup(runs, doc, label):
     axes[0].legend(fontsize=7, loc="center right")
     axes[1].set_xlabel("time (us)")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    caption(figure, label + ", startup bench at tt, code 58, extracted core")
+    caption(figure, label + ", startup bench at tt, code 58, every block extracted")
     figure.savefig(doc / "startup.png")
     plt.close(figure)
 
@@ -172,7 +172,7 @@ def plot_trim(runs, doc, label):
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    caption(figure, label + ", model bench and temp bench at tt (27 C), extracted core")
+    caption(figure, label + ", model bench and temp bench at tt (27 C), every block extracted")
     figure.savefig(doc / "trim_transfer.png")
     plt.close(figure)
 

@@ -50,28 +50,28 @@ The macro's pins are listed below.
 
 ## 3 Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit 0281455, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: every row passed but vc_leak, which is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with all six blocks extracted from their drawn layouts, with estimated wires between them; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs.
+The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit ec5cab9, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: every row passed but vc_leak, which is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with all six blocks extracted from their drawn layouts, with estimated wires between them; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| run_typical, frequency at code 58 | 31.04 to 32.96 kHz | 31.74 kHz, met | tt | extracted |
+| run_typical, frequency at code 58 | 31.04 to 32.96 kHz | 31.75 kHz, met | tt | extracted |
 | run_corners, frequency at code 58 | 20 to 45 kHz | 26.05 to 39.01 kHz, met | ss_cold, ff_hot | extracted |
 | duty | 45 to 55 % | 50.01 to 50.04 %, met | tt | extracted |
-| duty_mismatch, 16 samples a corner | 45 to 55 % | 48.58 to 50.55 %, met | ss_cold | extracted |
-| supply_current | 4 uA | 1.943 uA, met | tt | extracted |
-| supply_current_low (stretch) | 2 uA | 1.943 uA, met | tt | extracted |
+| duty_mismatch, 16 samples a corner | 45 to 55 % | 48.57 to 50.55 %, met | ss_cold | extracted |
+| supply_current | 4 uA | 1.949 uA, met | tt | extracted |
+| supply_current_low (stretch) | 2 uA | 1.949 uA, met | tt | extracted |
 | start_time, EN step and 10 us supply ramp | 40 us | 18.3 to 24.8 us, met | ss_cold | extracted |
-| first_half, first half-period against the settled one | 1 % | 0.29 % at tt, 0.58 % at ss_cold, 0.07 % at ff_hot, met | ss_cold | extracted |
+| first_half, first half-period against the settled one | 1 % | 0.29 % at tt, 0.57 % at ss_cold, 0.06 % at ff_hot, met | ss_cold | extracted |
 | no_runt, EN falling at nine offsets about the first trip | 1000 ns | 12.8 to 19.2 us, met | ff_hot | extracted |
 | clk_pulse_osc, clk_pulse_temp, clk_pulse_supply, shortest CLK pulse | 1000 ns | 8.72 us or more, met | ff_hot | extracted |
 | temp_drift, codes 0 and 127, -40 to 105 C | 2 % | 0.75 % at tt, 0.76 % at ss_cold, 1.39 % at ff_hot, met | ff_hot | extracted |
-| supply_drift, codes 0 and 127, 1.08 to 1.32 V | 0.5 % | 0.10 % at tt, 0.15 % at ss_cold, 0.15 % at ff_hot, met | ss_cold | extracted |
+| supply_drift, codes 0 and 127, 1.08 to 1.32 V | 0.5 % | 0.10 % at tt, 0.16 % at ss_cold, 0.15 % at ff_hot, met | ss_cold | extracted |
 | trim_freq | 31.84 to 32.16 kHz | 32.08 kHz at the returned code 56, done at 544.0 us, met | tt | extracted, with trim_sar in d_cosim |
 | comparator_delay | 156 ns | 94 to 103 ns, met | tt | extracted |
 | bias_start, and under 16 mismatch samples a corner | 10 us | 2.24 to 2.80 us, and 2.15 to 3.23 us, met | ss_cold | extracted |
 | vc_leak, leakage on VC, 16 samples (project row, plan's budget) | 0.8 nA | 5.50 to 6.84 nA, open | ff_hot | extracted |
-| device_voltage, and under 16 mismatch samples a corner (project rows) | 1.5 V | 1.12 to 1.35 V, met | ff_hot | extracted |
-| junction_forward, and under 16 mismatch samples a corner (project rows) | 300 mV | 88 to 189 mV, met | ss_cold | extracted |
+| device_voltage, and under 16 mismatch samples a corner (project rows) | 1.5 V | 1.10 to 1.34 V, met | ff_hot | extracted |
+| junction_forward, and under 16 mismatch samples a corner (project rows) | 300 mV | 84 to 185 mV, met | ss_cold | extracted |
 | jitter (stretch, estimate from .noise) | 0.1 % rms | 0.028 to 0.031 %, met | ff_hot | extracted |
 | phase_order_flip, ramp gates after the flip switches | 52 ns | 63.7 to 74.9 ns, met | tt | extracted |
 | phase_order_chop, chopper after the ramp gates | 1 ns | 3.57 to 4.82 ns, met | ff_hot | extracted |
@@ -79,13 +79,15 @@ The figures below come from the whole sign-off run (`signoff run signoff/simrot.
 | phase_kick, shortest CLK pulse with a kick after each chopper | 900 ns | 966 to 991 ns, met | ff_hot | extracted |
 | model_range, margin of 32 kHz inside the trim range | 5 % | 27.15 % at tt, 16.31 % at ss_cold, 10.73 % at ff_hot, met | ff_hot | model |
 | model_trim, error at the code that the search returns | 0.5 % | 0.254 % at tt (code 56), 0.107 % at ss_cold (code 22), 0.124 % at ff_hot (code 99), met | tt | model |
-| model_agree, model period against the transistors at code 58 | 1 % | 0.019 % at tt, 0.098 % at ss_cold, 0.072 % at ff_hot, met | ss_cold | model against extracted |
-| rtl_bench, failed checks of the logic bench (12 cases) | 0 | 0, met | | logic |
+| model_agree, model period against the transistors at code 58 | 1 % | 0.012 % at tt, 0.092 % at ss_cold, 0.063 % at ff_hot, met | ss_cold | model against extracted |
+| model_trim_32k768, error at the code returned for 32.768 kHz (project row) | 0.5 % | 0.032 % at tt (code 52), 0.288 % at ss_cold (code 18), 0.029 % at ff_hot (code 94), met | ss_cold | model |
+| model_range_32k768, margin of 32.768 kHz inside the trim range (project row) | 5 % | 28.86 % at tt, 13.59 % at ss_cold, 12.82 % at ff_hot, met | ff_hot | model |
+| rtl_bench, failed checks of the logic bench (16 cases, each at 32.000 and 32.768 kHz) | 0 | 0, met | | logic |
 | rtl_reset, outputs unknown after reset | 0 | 0, met | | logic |
-| flow_setup, flow_hold, worst slack at the slow and fast corners, 5 % derate | 0 ns | setup 7.465 ns, hold 0.068 ns, met | | flow |
+| flow_setup, flow_hold, worst slack at the slow and fast corners, 5 % derate | 0 ns | setup 8.478 ns, hold 0.065 ns, met | | flow |
 | flow_route, routing and antenna violations | 0 | 0, met | | flow |
 
-The drawn blocks have two configurations of their own, which in the same run ended SIGNOFF PASS: signoff/simrot_core.toml for the integrator and the comparator (comparator_delay on the extracted comparator) and signoff/simrot_blocks.toml for the other four blocks (the divider's ratio, RREF's steps and range over all 128 codes, the bias start-up and the phase generator's gaps, each on the extracted block alone), with zero DRC errors, an LVS match on every cell and each planted layout fault caught. The cell areas that LVS gives are listed below.
+The drawn blocks have two configurations of their own, which in the same run ended SIGNOFF PASS, as did the configuration of the whole macro described below: signoff/simrot_core.toml for the integrator and the comparator (comparator_delay on the extracted comparator) and signoff/simrot_blocks.toml for the other four blocks (the divider's ratio, RREF's steps and range over all 128 codes, the bias start-up and the phase generator's gaps, each on the extracted block alone), with zero DRC errors, an LVS match on every cell and each planted layout fault caught. The cell areas that LVS gives are listed below.
 
 | Cell | Size | Area |
 |---|---|---|
@@ -97,7 +99,7 @@ The drawn blocks have two configurations of their own, which in the same run end
 | nonoverlap_gen | 59.3 um x 60.4 um | 3587 um2 |
 | Sum | | 58151 um2 |
 
-The six cells are placed and wired into the top cell simrot_osc by layout/simrot_osc.py (`make layout`), with VDD and VSS as two TopMetal2 rings and every pin at the edge. signoff/simrot_macro.toml extracts the whole macro flat, wiring included, and runs the osc bench on it at the three corners (rows macro_typical and macro_corners), with DRC, LVS, the check of its LEF abstract (build/lef/simrot_osc.lef, written by Magic with `make lef`) and a planted layout fault (two switch nets swapped at the phase generator, caught by LVS). The macro is 384.5 um by 228.8 um, 87984 um2. Its pins, with the origin at the lower left corner, are listed below.
+The six cells are placed and wired into the top cell simrot_osc by layout/simrot_osc.py (`make layout`), with VDD and VSS as two TopMetal2 rings and every pin at the edge. signoff/simrot_macro.toml extracts the whole macro flat, wiring included, and runs the osc bench on it at the three corners (rows macro_typical and macro_corners), with DRC, LVS, the check of its LEF abstract (build/lef/simrot_osc.lef, written by Magic with `make lef`) and a planted layout fault (two switch nets swapped at the phase generator, caught by LVS). In the same CI run it ended SIGNOFF PASS, with the whole extracted macro at 31.756 kHz at tt (macro_typical, 31.04 to 32.96 kHz) and at 26.061 and 39.025 kHz at ss_cold and ff_hot (macro_corners, 20 to 45 kHz), within 0.05 % of the macro with estimated wires above. The macro is 384.5 um by 228.8 um, 87984 um2. Its pins, with the origin at the lower left corner, are listed below.
 
 | Pin | Layer | Edge | Position |
 |---|---|---|---|
@@ -108,7 +110,7 @@ The six cells are placed and wired into the top cell simrot_osc by layout/simrot
 | EN | TopMetal1, 1.64 um | top | x = 265.79 um |
 | CLK | Metal5, 0.26 um | top | x = 273.29 um |
 
-The project's own script layout/kit_rules.py measures two of the kit's rules on every drawn cell: every N+ area outside an NWell lies within 20 um of a substrate tie (LU.b), and no wide-metal space is violated. The whole of CI took 172.0 CPU-minutes and 30 minutes on 8 cores in the clean-clone run of commit 0281455, and 182.9 CPU-minutes and 31 minutes in the run of commit 6b7ed37, whose cells are the same to the shape, with nothing else running in either; the second is over the 180 CPU-minutes allowed, so ci_cpu_time stands in signoff/pending; the benches of the first drawn core took about twice as long on the machine of an earlier run as on this one (design notes, section 1.5). The design review's own figures are in the design review, section 6, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
+The project's own script layout/kit_rules.py measures two of the kit's rules on every drawn cell: every N+ area outside an NWell lies within 20 um of a substrate tie (LU.b), and no wide-metal space is violated. The whole of CI took 197.9 CPU-minutes and 33 minutes on 8 cores in the clean-clone run of commit ec5cab9, with nothing else running, over the 180 CPU-minutes allowed, so ci_cpu_time stands in signoff/pending (design notes, section 1.5). The design review's own figures are in the design review, section 6, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
 
 The drawn core is shown below (doc/core_layout.png, made by `make layout-plot` from build/gds/core.gds): the eight MIM units of CA and CB with the switch rows between them on the left, the comparator on the right. The other four blocks follow at one scale (doc/blocks_layout.png, the same target): divider_ref, rref_trim, beta_bias and nonoverlap_gen.
 
@@ -120,7 +122,7 @@ The whole macro is shown below (doc/macro_layout.png, the same target, from buil
 
 ![drawn macro](doc/macro_layout.png)
 
-The waveforms of the osc bench at tt are plotted below (doc/osc_tt.png, made by `make plot` with scripts/plot_osc.py from an osc run at tt of commit fd25dc2, every block extracted, 31.74 kHz). VC rests on the reset level until RST releases, then ramps to VREF in each half-cycle. At each trip the flip switches pull the plate that goes to VSS down and the other plate up to VC together, so neither plate leaves the range from VSS to about VREF, and CLK is high in P2. The run ends at the second rising edge of CLK.
+The waveforms of the osc bench at tt are plotted below (doc/osc_tt.png, made by `make plot` with scripts/plot_osc.py from an osc run at tt of commit ec5cab9, every block extracted, 31.75 kHz). VC rests on the reset level until RST releases, then ramps to VREF in each half-cycle. At each trip the flip switches pull the plate that goes to VSS down and the other plate up to VC together, so neither plate leaves the range from VSS to about VREF, and CLK is high in P2. The run ends at the second rising edge of CLK.
 
 ![osc bench at tt](doc/osc_tt.png)
 
