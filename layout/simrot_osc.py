@@ -182,18 +182,13 @@ def analog_nets(top):
     box(top, "TopMetal1", *at(strap_end - 1.0, 68.27), *at(x + 0.95, 71.27))
     route(top, [("TopMetal1", x, y), ("Metal2", x, y)])
 
-    x, y = port("rotating_integrator", *INTEGRATOR["VC"])
-    rx, ry = port("rref_trim", *RREF["VC"])
-    level = LEVEL["VC_GAP"]
-    route(top, [("Metal2", x, y), ("Metal4", x, y), ("Metal4", x, level), ("Metal5", x, level),
-                ("Metal5", rx, level), ("Metal4", rx, level), ("Metal4", rx, ry), ("Metal2", rx, ry)])
-
-    # VZ
-    x, y = port("rotating_integrator", *INTEGRATOR["VZ"])
-    rx, ry = port("rref_trim", *RREF["VZ"])
-    level = LEVEL["VZ_GAP"]
-    route(top, [("Metal2", x, y), ("Metal4", x, y), ("Metal4", x, level), ("Metal5", x, level),
-                ("Metal5", rx, level), ("Metal4", rx, level), ("Metal4", rx, ry), ("Metal2", rx, ry)])
+    # VC and VZ from the integrator's spines along the gap to RREF
+    for net in ("VC", "VZ"):
+        x, y = port("rotating_integrator", *INTEGRATOR[net])
+        rx, ry = port("rref_trim", *RREF[net])
+        level = LEVEL[f"{net}_GAP"]
+        route(top, [("Metal2", x, y), ("Metal4", x, y), ("Metal4", x, level), ("Metal5", x, level),
+                    ("Metal5", rx, level), ("Metal4", rx, level), ("Metal4", rx, ry), ("Metal2", rx, ry)])
 
     # VREF: up on TopMetal2 over the VC strap to the divider's plate
     x, y = port("chopped_comparator", *COMPARATOR["VREF"])
@@ -264,11 +259,10 @@ def supply_straps(top):
     vdd_top, vss_top = ring_line("top", 0), ring_line("top", 1)
 
     # up to the top rings through the divider
-    for cell, points, ring in (("rotating_integrator", INTEGRATOR, vdd_top),
-                               ("chopped_comparator", COMPARATOR, vdd_top),
-                               ("divider_ref", DIVIDER, vdd_top)):
+    for cell, points in (("rotating_integrator", INTEGRATOR), ("chopped_comparator", COMPARATOR),
+                         ("divider_ref", DIVIDER)):
         x, y = port(cell, *points["VDD"])
-        route(top, [("Metal2", x, y), ("Metal4", x, y), ("Metal4", x, ring), ("TopMetal2", x, ring)])
+        route(top, [("Metal2", x, y), ("Metal4", x, y), ("Metal4", x, vdd_top), ("TopMetal2", x, vdd_top)])
     x, y = port("divider_ref", *DIVIDER["VSS"])
     route(top, [("Metal2", x, y), ("Metal4", x, y), ("Metal4", x, vss_top), ("TopMetal2", x, vss_top)])
 
@@ -302,33 +296,34 @@ def supply_straps(top):
 
 
 def pins(top):
-    left, bottom, right, upper = CELL_BOX
+    """Each pin wire ends flush with the macro's edge."""
+    left = CELL_BOX[0]
     edge_bottom = ring_line("bottom", 1) - RING_WIDTH / 2
     edge_top = ring_line("top", 1) + RING_WIDTH / 2
 
     # trim code at the bottom edge
     for net in ("T0", "T1", "T2", "T3"):
         x, y = port("rref_trim", *RREF[net])
-        route(top, [("Metal2", x, y), ("Metal5", x, y), ("Metal5", x, edge_bottom + 0.13)],
+        route(top, [("Metal2", x, y), ("Metal5", x, y), ("Metal5", x, edge_bottom + WIDTH["Metal5"] / 2)],
               ("Metal3", "Metal4"))
         label(top, "Metal5", net, x, edge_bottom + 0.5)
     for net in ("T4", "T5", "T6"):
         x, y = port("rref_trim", *RREF[net])
-        route(top, [("Metal2", x, y), ("Metal4", x, y), ("Metal4", x, edge_bottom + 0.15)])
+        route(top, [("Metal2", x, y), ("Metal4", x, y), ("Metal4", x, edge_bottom + WIDTH["Metal4"] / 2)])
         label(top, "Metal4", net, x, edge_bottom + 0.5)
 
     # EN and CLK at the top edge
     x, y = phase_x("EN"), PLACEMENT["nonoverlap_gen"][1] + 42.25
-    route(top, [("Metal4", x, y), ("TopMetal1", x, y), ("TopMetal1", x, edge_top - 0.82)])
+    route(top, [("Metal4", x, y), ("TopMetal1", x, y), ("TopMetal1", x, edge_top - WIDTH["TopMetal1"] / 2)])
     label(top, "TopMetal1", "EN", x, edge_top - 0.5)
     x, y = phase_x("CLK"), PLACEMENT["nonoverlap_gen"][1] + 33.1
-    route(top, [("Metal4", x, y), ("Metal5", x, y), ("Metal5", x, edge_top - 0.13)])
+    route(top, [("Metal4", x, y), ("Metal5", x, y), ("Metal5", x, edge_top - WIDTH["Metal5"] / 2)])
     label(top, "Metal5", "CLK", x, edge_top - 0.5)
 
     # supplies at the top edge, VDD from its ring under the VSS ring
     x = left + 20.0
     route(top, [("TopMetal2", x, ring_line("top", 0)), ("TopMetal1", x, ring_line("top", 0)),
-                ("TopMetal1", x, edge_top - 0.82)])
+                ("TopMetal1", x, edge_top - WIDTH["TopMetal1"] / 2)])
     label(top, "TopMetal1", "VDD", x, edge_top - 0.5)
     label(top, "TopMetal2", "VSS", left + 40.0, ring_line("top", 1))
 
