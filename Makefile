@@ -42,9 +42,12 @@ LAYOUT_SCRIPTS := core divider_ref rref_trim beta_bias nonoverlap_gen simrot_osc
 KIT_RULES      := core:lu_b,metal5 divider_ref:lu_b,metal5 rref_trim:lu_b beta_bias:lu_b,metal5 nonoverlap_gen:lu_b simrot_osc:lu_b,metal5
 
 # The macro's LVS netlist is its schematic without the wire estimates,
-# which are no devices.
+# which are no devices. The kit's PCell library writes a module of fixed
+# name into the temporary folder and deletes it, so two checkouts that draw
+# at once (the planted faults run side by side) each get their own.
 layout:
-	for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) layout/$$script.py || exit 1; done
+	mkdir -p build/tmp
+	for script in $(LAYOUT_SCRIPTS); do TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/$$script.py || exit 1; done
 	mkdir -p build/lvs
 	sed '/^CW_/d' circuits/simrot_osc.sp > build/lvs/simrot_osc.sp
 
