@@ -164,8 +164,11 @@ their state are listed below, with the run that covers each.
        has no settle period, the nonoverlap bench is one block, the
        resistor segments are serpentines and the benches' pin drivers are
        sources. With every block drawn two runs took 172.0 and 182.9
-       CPU-minutes, and with the whole macro drawn 197.9 (section 6), so
-       the budget is missed again and ci_cpu_time is open; before the
+       CPU-minutes, and with the whole macro drawn 182.1 to 197.9 in
+       three runs (section 6), so the budget is missed again and
+       ci_cpu_time is open; trapezoidal integration and the default
+       truncation tolerance each stopped a run at ss_cold (design notes,
+       section 1.5); before the
        blocks were drawn the benches took 125.9 on one machine and 246.5
        on the machine of an earlier run.
      - The CPU time that .ci/run prints.
@@ -323,7 +326,7 @@ ran no simulation. The cases and their state are listed below.
      - Row model_agree at every corner.
 
 4 Cases of the drawn core and of the plan's second change
-========================================================
+=========================================================
 
 The drawn core, the model and the trim logic were read against their own
 benches and run at conditions that those benches do not reach, and the
@@ -380,8 +383,9 @@ listed below with their state.
        in each phase, and the layout fault on the LVS of the divider
        alone.
      - The CPU time that .ci/run prints (section 6, D4): 172.0 and
-       182.9 CPU-minutes in two runs of the same cells, and 197.9 with
-       the whole macro drawn, so the item ci_cpu_time stays open.
+       182.9 CPU-minutes in two runs of the same cells, and 182.1 to
+       197.9 in three runs with the whole macro drawn, so the item
+       ci_cpu_time stays open.
    * - H1
      - The plan put code 0 at 29.9 % below nominal at ss_cold, which would
        miss the 30 % range row.
@@ -580,12 +584,14 @@ another run is named.
      - startup at tt, ss_cold and ff_hot
    * - D4
      - CPU time of the whole of CI
-     - 197.9 minutes (33 minutes on 8 cores) alone on the machine, with
-       the whole macro drawn and its configuration, over the 180 allowed;
+     - 194.0 minutes (33 minutes on 8 cores) alone on the machine, with
+       the whole macro drawn and its configuration, over the 180 allowed,
+       and 182.1 and 197.9 for commits 9647a26 and ec5cab9, whose benches
+       are the same;
        172.0 and 182.9 minutes with every block drawn, in two runs of
        commits that were not kept, whose cells are those of 8db214a;
        125.9 minutes before the blocks were drawn;
        246.5 and 239.8 minutes (36 minutes) for the benches of the first
        drawn core on the machine of the earlier runs, 314.2 for a9e44f0
-     - .ci/run on clean clones of commits ec5cab9, f6fd8ba,
-       70cf488, ae57326 and a9e44f0
+     - .ci/run on clean clones of commits 42b5978, 9647a26, ec5cab9,
+       f6fd8ba, 70cf488, ae57326 and a9e44f0

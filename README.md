@@ -110,7 +110,7 @@ The six cells are placed and wired into the top cell simrot_osc by layout/simrot
 | EN | TopMetal1, 1.64 um | top | x = 265.79 um |
 | CLK | Metal5, 0.26 um | top | x = 273.29 um |
 
-The project's own script layout/kit_rules.py measures two of the kit's rules on every drawn cell: every N+ area outside an NWell lies within 20 um of a substrate tie (LU.b), and no wide-metal space is violated. The whole of CI took 197.9 CPU-minutes and 33 minutes on 8 cores in the clean-clone run of commit ec5cab9, with nothing else running, over the 180 CPU-minutes allowed, so ci_cpu_time stands in signoff/pending (design notes, section 1.5). The design review's own figures are in the design review, section 6, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
+The project's own script layout/kit_rules.py measures two of the kit's rules on every drawn cell: every N+ area outside an NWell lies within 20 um of a substrate tie (LU.b), and no wide-metal space is violated. The whole of CI took 194.0 CPU-minutes and 33 minutes on 8 cores in the clean-clone run of commit 42b5978, with nothing else running (182.1 for 9647a26 and 197.9 for ec5cab9, whose benches are the same), over the 180 CPU-minutes allowed, so ci_cpu_time stands in signoff/pending (design notes, section 1.5). The design review's own figures are in the design review, section 6, and the crossings of process, supply and temperature, run outside CI, in the design notes, section 2.
 
 The drawn core is shown below (doc/core_layout.png, made by `make layout-plot` from build/gds/core.gds): the eight MIM units of CA and CB with the switch rows between them on the left, the comparator on the right. The other four blocks follow at one scale (doc/blocks_layout.png, the same target): divider_ref, rref_trim, beta_bias and nonoverlap_gen.
 
