@@ -397,7 +397,7 @@ listed below.
      - Area (um2)
    * - rotating_integrator
      - 169.8 um x 76.9 um
-     - 12932
+     - 13056
    * - chopped_comparator
      - 38.4 um x 41.4 um
      - 1593
@@ -415,7 +415,7 @@ listed below.
      - 3587
    * - Sum of the cells
      -
-     - 58151
+     - 58275
 
 The pins lie at the macro's edges, as listed below with the origin at
 its lower left corner. ``make lef`` writes the abstract

@@ -91,13 +91,13 @@ The drawn blocks have two configurations of their own, which in the same run end
 
 | Cell | Size | Area |
 |---|---|---|
-| rotating_integrator | 169.8 um x 76.9 um | 12932 um2 |
+| rotating_integrator | 169.8 um x 76.9 um | 13056 um2 |
 | chopped_comparator | 38.4 um x 41.4 um | 1593 um2 |
 | divider_ref | 102.9 um x 33.8 um | 3476 um2 |
 | rref_trim | 358.3 um x 85.4 um | 30594 um2 |
 | beta_bias | 84.3 um x 70.8 um | 5969 um2 |
 | nonoverlap_gen | 59.3 um x 60.4 um | 3587 um2 |
-| Sum | | 58151 um2 |
+| Sum | | 58275 um2 |
 
 The six cells are placed and wired into the top cell simrot_osc by layout/simrot_osc.py (`make layout`), with VDD and VSS as two TopMetal2 rings and every pin at the edge. signoff/simrot_macro.toml extracts the whole macro flat, wiring included, and runs the osc bench on it at the three corners (rows macro_typical and macro_corners), with DRC, LVS, the check of its LEF abstract (build/lef/simrot_osc.lef, written by Magic with `make lef`) and a planted layout fault (two switch nets swapped at the phase generator, caught by LVS). In the same CI run it ended SIGNOFF PASS, with the whole extracted macro at 31.756 kHz at tt (macro_typical, 31.04 to 32.96 kHz) and at 26.061 and 39.025 kHz at ss_cold and ff_hot (macro_corners, 20 to 45 kHz), within 0.05 % of the macro with estimated wires above. The macro is 384.5 um by 228.8 um, 87984 um2. Its pins, with the origin at the lower left corner, are listed below.
 
