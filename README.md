@@ -50,7 +50,7 @@ The macro's pins are listed below.
 
 ## 3 Results
 
-The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit ec5cab9, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: every row passed but vc_leak, which is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with all six blocks extracted from their drawn layouts, with estimated wires between them; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs.
+The figures below come from the whole sign-off run (`signoff run signoff/simrot.toml`) that `.ci/run` made on a clean clone of commit ec5cab9, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with 16 mismatch samples a corner where a row asks for them. Its last line was SIGNOFF OPEN: every row passed but vc_leak, which is in signoff/pending, and the three planted faults of this configuration were each caught. Nothing is signed off. The source column says where a figure comes from: "extracted" is the macro with all six blocks extracted from their drawn layouts, with estimated wires between them; "model" is the real-number model with the parameters that the model bench measured at that corner; "logic" and "flow" are trim_sar in Icarus and through the OpenROAD flow. The parts of a figure named below by case, code or corner come from that run's bench logs. The clean-clone CI run of commit 42b5978, whose circuits and benches are the same, printed the same figure and range for every row of the table and ended the same way.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
